@@ -1,0 +1,5 @@
+import sys
+
+from juro.cli import main
+
+sys.exit(main())

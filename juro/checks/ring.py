@@ -1,0 +1,87 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from juro.kit import LAYERS
+
+# shapes that mark a device, each tested on its own
+DEVICE_MARKERS = {
+    "npn13G2": ("EmWind",),
+    "mos": ("GatPoly", "Activ"),
+    "rppd": ("PolyRes",),
+    "cmim": ("MIM",),
+}
+
+
+def check_cell(layout: db.Layout, cell_name: str) -> list[str]:
+    """Problems with the ring of one cell; an empty list means one closed ring around every device."""
+    if not layout.has_cell(cell_name):
+        return [f"{cell_name}: cell missing from the GDS"]
+    cell = layout.cell(cell_name)
+
+    def region(name: str) -> db.Region:
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+
+    tap = (region("Activ") & region("pSD")) - region("NWell")
+    contacted = tap.interacting(region("Cont"))
+    rings = [polygon for polygon in contacted.each() if polygon.holes() > 0]
+    if not rings:
+        return [f"{cell_name}: ring open: no closed loop of contacted ptap"]
+    if len(rings) > 1 or rings[0].holes() > 1:
+        return [f"{cell_name}: ring open: the ptap forms {sum(r.holes() for r in rings)} loops, not one"]
+    ring = db.Region(rings[0])
+
+    problems = []
+    metal = region("Metal1") & ring
+    if not any(polygon.holes() == 1 for polygon in metal.each()):
+        problems.append(f"{cell_name}: ring open: the Metal1 over the ptap ring has a gap")
+    if (region("Cont") & ring).count() < 4:
+        problems.append(f"{cell_name}: ring open: fewer than four contacts on the ring")
+
+    inside = db.Region(db.Polygon(list(rings[0].each_point_hull())))
+    for kind, layers in DEVICE_MARKERS.items():
+        marker = region(layers[0])
+        for name in layers[1:]:
+            marker &= region(name)
+        if kind == "npn13G2":
+            marker = marker.merged()
+        outside = marker - inside
+        for polygon in outside.each():
+            centre = polygon.bbox().center().to_dtype(layout.dbu)
+            problems.append(f"{cell_name}: {kind} device outside the ring at ({centre.x:.3f}, {centre.y:.3f})")
+    return problems
+
+
+def check_file(path: Path, cell_name: str | None = None) -> list[str]:
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return [f"{path}: cannot read the GDS ({str(error).splitlines()[0]})"]
+    return check_cell(layout, cell_name or path.stem)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="juro.checks.ring", description="ring continuity of array cells")
+    parser.add_argument("gds", nargs="+", type=Path, help="one GDS per cell, named after the cell")
+    args = parser.parse_args(argv)
+
+    failed = False
+    for path in args.gds:
+        problems = check_file(path)
+        for problem in problems:
+            print(problem)
+        if problems:
+            failed = True
+        else:
+            print(f"{path.stem}: ring closed around every device")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+import klayout.db as db
+
+from juro import description as desc
+from juro.cell import Cell, Label, ParameterError, Pin, Placement
+from juro.kit import VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, METALS, snap
+from juro.primitives import PRIMITIVES
+from juro.primitives.guard_ring import guard_ring
+
+ROTATIONS = {"R0": (0, False), "R90": (90, False), "R180": (180, False), "R270": (270, False),
+             "MX": (0, True), "MY": (180, True)}
+PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
+
+
+def compile_file(path, stack: tuple = ()) -> Cell:
+    description = desc.read(path)
+    return compile_description(description, stack)
+
+
+def compile_description(description: desc.Description, stack: tuple = ()) -> Cell:
+    fail = description.error
+    top = Cell(description.cell, list(description.ports))
+
+    # INSTANCES
+    placed = {}
+    for instance in description.instances:
+        child = _generate(description, instance, stack)
+        for pin in instance.pins:
+            if pin not in child.ports:
+                raise fail(f"{instance.key}.pins.{pin}", f"{child.name} has no pin {pin}")
+        for port in child.ports:
+            if port not in instance.pins:
+                raise fail(f"{instance.key}.pins", f"pin {port} is on no net")
+        angle, mirror = ROTATIONS[instance.orientation]
+        trans = db.DCplxTrans(1.0, angle, mirror, instance.at[0], instance.at[1])
+        placement = Placement(instance.name, child, trans, dict(instance.pins))
+        top.placements.append(placement)
+        placed[instance.name] = placement
+
+    # SUBSTRATE AND RING
+    substrate = _substrate_nets(top)
+    if description.ring:
+        ring_net = description.ring.net
+        for net in substrate:
+            if net != ring_net:
+                raise fail("ring.net", f"a device's substrate is on {net}, not on the ring's net {ring_net}")
+        inner = db.DBox()
+        for placement in top.placements:
+            inner += placement.cell.extent().transformed(placement.trans)
+        clearance = description.ring.clearance
+        try:
+            ring = guard_ring(inner.enlarged(clearance, clearance), description.ring.width)
+        except ParameterError as error:
+            raise fail(f"ring.{error.key}", error.reason) from None
+        top.placements.append(Placement("ring", ring, db.DCplxTrans(), {"SUB": ring_net}))
+    elif len(substrate) > 1:
+        raise fail("instance", f"devices sit on two substrate nets ({', '.join(sorted(substrate))})")
+
+    # NETS
+    count = {}
+    for placement in top.placements:
+        for net in placement.nets.values():
+            count[net] = count.get(net, 0) + 1
+    for port in top.ports:
+        count[port] = count.get(port, 0) + 1
+    for net, number in sorted(count.items()):
+        if number == 1:
+            where = "ports" if net in top.ports else "instance"
+            raise fail(where, f"net {net} has one pin")
+
+    # ROUTES
+    for route in description.routes:
+        ends = [_route_end(description, placed, route, end) for end in (route.start, route.end)]
+        if ends[0][0] != ends[1][0]:
+            raise fail(route.key, f"joins net {ends[0][0]} to net {ends[1][0]}")
+        _draw_route(top, route, ends[0][1], ends[1][1], ends[0][0])
+
+    # PORTS
+    for placement in top.placements:
+        for pin in placement.cell.pins:
+            net = placement.nets[pin.net]
+            top.pins.append(Pin(net, pin.layer, pin.box.transformed(placement.trans)))
+    for port in top.ports:
+        pins = [pin for pin in top.pins if pin.net == port]
+        if not pins:
+            raise fail("ports", f"port {port} reaches no metal")
+        pins.sort(key=lambda pin: (METALS.index(pin.layer), -pin.box.area()))
+        top.labels.append(Label(port, pins[0].layer, pins[0].box.center()))
+    top.pins = [pin for pin in top.pins if pin.net in top.ports]
+    _to_origin(top)
+    return top
+
+
+def _to_origin(top: Cell) -> None:
+    """Move the cell so that its boundary starts at (0, 0), as the LEF needs."""
+    extent = top.extent()
+    shift = db.DCplxTrans(-extent.left, -extent.bottom)
+    for placement in top.placements:
+        placement.trans = shift * placement.trans
+    for item in top.shapes + top.pins:
+        item.box = item.box.transformed(shift)
+    for label in top.labels:
+        label.position = shift * label.position
+    top.boundary = extent.transformed(shift)
+
+
+def _generate(description: desc.Description, instance: desc.Instance, stack: tuple) -> Cell:
+    fail = description.error
+    if instance.cell:
+        path = description.path.with_name(f"{instance.cell}.toml")
+        if instance.cell in stack or instance.cell == description.cell:
+            raise fail(f"{instance.key}.cell", f"{instance.cell} places itself")
+        if not path.exists():
+            raise fail(f"{instance.key}.cell", f"no description {path.name} beside this one")
+        return compile_file(path, stack + (description.cell,))
+    function = PRIMITIVES.get(instance.primitive)
+    if function is None:
+        raise fail(f"{instance.key}.primitive", f"unknown primitive '{instance.primitive}'")
+    try:
+        return function(**instance.params)
+    except ParameterError as error:
+        raise fail(f"{instance.key}.params.{error.key}", error.reason) from None
+    except TypeError as error:
+        raise fail(f"{instance.key}.params", str(error).split("() ", 1)[-1]) from None
+
+
+def _substrate_nets(top: Cell) -> set[str]:
+    nets = set()
+    for placement in top.placements:
+        reached = {pin.net for pin in placement.cell.pins}
+        for port in placement.cell.ports:
+            if port not in reached:
+                nets.add(placement.nets[port])
+    return nets
+
+
+def _route_end(description, placed, route, end: str) -> tuple[str, Pin]:
+    name, pin_name = end.split(".")
+    placement = placed.get(name)
+    if placement is None:
+        raise description.error(route.key, f"no instance {name} for the pin {end}")
+    pins = [pin for pin in placement.cell.pins if pin.net == pin_name]
+    if not pins:
+        raise description.error(route.key, f"{name} has no pin {pin_name} on metal")
+    pin = pins[0]
+    return placement.nets[pin_name], Pin(pin.net, pin.layer, pin.box.transformed(placement.trans))
+
+
+def _draw_route(top: Cell, route, start: Pin, end: Pin, net: str) -> None:
+    points = [start.box.center()] + [db.DPoint(x, y) for x, y in route.waypoints] + [end.box.center()]
+    half = route.width / 2
+    for a, b in zip(points, points[1:]):
+        corner = db.DPoint(b.x, a.y)
+        for p, q in ((a, corner), (corner, b)):
+            box = db.DBox(min(p.x, q.x) - half, min(p.y, q.y) - half, max(p.x, q.x) + half, max(p.y, q.y) + half)
+            top.add(route.layer, _snapped(box), net)
+    for pin, point in ((start, points[0]), (end, points[-1])):
+        via_stack(top, pin.layer, route.layer, point, max(route.width, PAD_MIN), net)
+
+
+def via_stack(cell: Cell, lower: str, upper: str, centre: db.DPoint, size: float, net: str) -> None:
+    """Vias and landing pads from one metal to another at centre."""
+    first, last = sorted((METALS.index(lower), METALS.index(upper)))
+    if first == last:
+        return
+    pad = _snapped(db.DBox(centre, centre).enlarged(size / 2, size / 2))
+    room = pad.width() - 2 * VIA_IN_METAL
+    count = max(1, int((room - VIA_SIZE) // (VIA_SIZE + VIA_SPACE)) + 1)
+    span = count * VIA_SIZE + (count - 1) * VIA_SPACE
+    for level in range(first, last + 1):
+        cell.add(METALS[level], pad, net)
+    for level in range(first, last):
+        via = VIAS[METALS[level]]
+        for i in range(count):
+            for j in range(count):
+                x = snap(centre.x - span / 2 + i * (VIA_SIZE + VIA_SPACE))
+                y = snap(centre.y - span / 2 + j * (VIA_SIZE + VIA_SPACE))
+                cell.add(via, db.DBox(x, y, x + VIA_SIZE, y + VIA_SIZE), net)
+
+
+def _snapped(box: db.DBox) -> db.DBox:
+    return db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))

@@ -1,0 +1,196 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from juro.kit import KitError, METALS, check_kit
+
+ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]]*$")
+TOP_KEYS = {"cell", "kit", "ports", "ring", "instance", "route"}
+RING_KEYS = {"net", "width", "clearance"}
+INSTANCE_KEYS = {"name", "primitive", "cell", "params", "at", "orientation", "pins"}
+ROUTE_KEYS = {"from", "to", "layer", "width", "waypoints"}
+
+
+class DescriptionError(Exception):
+    def __init__(self, path, key: str, reason: str):
+        super().__init__(f"{path}: {key}: {reason}" if key else f"{path}: {reason}")
+        self.path = Path(path)
+        self.key = key
+        self.reason = reason
+
+
+@dataclass
+class Ring:
+    net: str
+    width: float = 0.6
+    clearance: float = 1.0
+
+
+@dataclass
+class Instance:
+    name: str
+    primitive: str
+    cell: str
+    params: dict
+    at: tuple[float, float]
+    orientation: str
+    pins: dict[str, str]
+    key: str
+
+
+@dataclass
+class Route:
+    start: str
+    end: str
+    layer: str
+    width: float
+    waypoints: list[tuple[float, float]]
+    key: str
+
+
+@dataclass
+class Description:
+    path: Path
+    cell: str
+    kit: str
+    ports: list[str]
+    ring: Ring | None
+    instances: list[Instance] = field(default_factory=list)
+    routes: list[Route] = field(default_factory=list)
+
+    def error(self, key: str, reason: str) -> DescriptionError:
+        return DescriptionError(self.path, key, reason)
+
+
+def read(path) -> Description:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DescriptionError(path, "", "no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DescriptionError(path, "", f"not valid TOML ({error})") from None
+
+    def fail(key, reason):
+        return DescriptionError(path, key, reason)
+
+    _known(data, TOP_KEYS, "", fail)
+    cell = _text(data, "cell", "cell", fail)
+    if not NAME.match(cell):
+        raise fail("cell", f"'{cell}' is not a cell name")
+    kit = _text(data, "kit", "kit", fail)
+    try:
+        check_kit(kit)
+    except KitError as error:
+        raise fail("kit", str(error)) from None
+
+    ports = data.get("ports")
+    if not isinstance(ports, list) or not ports or not all(isinstance(p, str) and NAME.match(p) for p in ports):
+        raise fail("ports", "must be a list of port names")
+    if len(set(ports)) != len(ports):
+        raise fail("ports", "a port is listed twice")
+
+    ring = None
+    if "ring" in data:
+        table = data["ring"]
+        if not isinstance(table, dict):
+            raise fail("ring", "must be a table")
+        _known(table, RING_KEYS, "ring", fail)
+        ring = Ring(
+            net=_text(table, "net", "ring.net", fail),
+            width=_number(table, "width", "ring.width", fail, Ring.width),
+            clearance=_number(table, "clearance", "ring.clearance", fail, Ring.clearance),
+        )
+
+    instances = []
+    for index, table in enumerate(_tables(data, "instance", fail)):
+        instances.append(_instance(table, f"instance[{index}]", fail))
+    if not instances:
+        raise fail("instance", "the cell places nothing")
+    names = [instance.name for instance in instances]
+    for name in names:
+        if names.count(name) > 1:
+            raise fail("instance", f"the name '{name}' is used twice")
+
+    routes = []
+    for index, table in enumerate(_tables(data, "route", fail)):
+        routes.append(_route(table, f"route[{index}]", fail))
+    return Description(path, cell, kit, ports, ring, instances, routes)
+
+
+def _instance(table: dict, key: str, fail) -> Instance:
+    _known(table, INSTANCE_KEYS, key, fail)
+    name = _text(table, "name", f"{key}.name", fail)
+    if not NAME.match(name):
+        raise fail(f"{key}.name", f"'{name}' is not an instance name")
+    key = f"instance.{name}"
+    primitive = table.get("primitive", "")
+    cell = table.get("cell", "")
+    if bool(primitive) == bool(cell) or not isinstance(primitive, str) or not isinstance(cell, str):
+        raise fail(key, "give either a primitive or a cell")
+    params = table.get("params", {})
+    if not isinstance(params, dict):
+        raise fail(f"{key}.params", "must be a table")
+    if cell and params:
+        raise fail(f"{key}.params", "a placed cell takes no parameters")
+    at = table.get("at", [0, 0])
+    if not (isinstance(at, list) and len(at) == 2 and all(isinstance(v, (int, float)) for v in at)):
+        raise fail(f"{key}.at", "must be [x, y] in um")
+    orientation = table.get("orientation", "R0")
+    if orientation not in ORIENTATIONS:
+        raise fail(f"{key}.orientation", f"'{orientation}' is not one of {', '.join(ORIENTATIONS)}")
+    pins = table.get("pins", {})
+    if not isinstance(pins, dict) or not all(isinstance(v, str) and NAME.match(v) for v in pins.values()):
+        raise fail(f"{key}.pins", "must map each pin to a net name")
+    return Instance(name, primitive, cell, params, (float(at[0]), float(at[1])), orientation, pins, key)
+
+
+def _route(table: dict, key: str, fail) -> Route:
+    _known(table, ROUTE_KEYS, key, fail)
+    ends = []
+    for end in ("from", "to"):
+        pin = _text(table, end, f"{key}.{end}", fail)
+        if pin.count(".") != 1:
+            raise fail(f"{key}.{end}", f"'{pin}' is not INSTANCE.PIN")
+        ends.append(pin)
+    layer = _text(table, "layer", f"{key}.layer", fail)
+    if layer not in METALS:
+        raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(METALS)}")
+    width = _number(table, "width", f"{key}.width", fail, None)
+    points = table.get("waypoints", [])
+    if not isinstance(points, list) or not all(
+        isinstance(p, list) and len(p) == 2 and all(isinstance(v, (int, float)) for v in p) for p in points
+    ):
+        raise fail(f"{key}.waypoints", "must be a list of [x, y] in um")
+    return Route(ends[0], ends[1], layer, width, [(float(x), float(y)) for x, y in points], key)
+
+
+def _known(table: dict, keys: set, where: str, fail) -> None:
+    for name in table:
+        if name not in keys:
+            raise fail(f"{where}.{name}" if where else name, "unknown key")
+
+
+def _tables(data: dict, name: str, fail) -> list:
+    tables = data.get(name, [])
+    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
+        raise fail(name, f"must be an array of tables ([[{name}]])")
+    return tables
+
+
+def _text(table: dict, name: str, key: str, fail) -> str:
+    value = table.get(name)
+    if not isinstance(value, str) or not value:
+        raise fail(key, "missing" if value is None else "must be a non-empty string")
+    return value
+
+
+def _number(table: dict, name: str, key: str, fail, default) -> float:
+    value = table.get(name, default)
+    if value is None:
+        raise fail(key, "missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise fail(key, f"{value!r} must be a positive number in um")
+    return float(value)

@@ -1,0 +1,133 @@
+import os
+import sys
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+# GDS LAYERS
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "EmWind": (33, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "HeatTrans": (51, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "PolyRes": (128, 0),
+    "prBoundary": (189, 0),
+}
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+LABEL_DATATYPE = 25
+BOUNDARY = LAYERS["prBoundary"]
+
+# DESIGN RULES USED BY THE GENERATORS (um)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+CONT_IN_ACTIV = 0.07
+PSD_OVER_ACTIV = 0.03
+METAL_MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2}
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_IN_METAL = 0.05
+GRID = 0.005
+
+
+class KitError(ValueError):
+    pass
+
+
+def check_kit(name: str) -> None:
+    if name not in KITS:
+        raise KitError(f"unknown kit '{name}'; this machine has {', '.join(KITS)}")
+
+
+def kit_root(name: str = "ihp-sg13g2") -> Path:
+    check_kit(name)
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / name
+    if not path.is_dir():
+        raise KitError(f"kit '{name}' not found under PDK_ROOT ({root})")
+    return path
+
+
+@cache
+def pcell_library():
+    """Load SG13_dev into the klayout module of plain python3."""
+    python = kit_root() / "libs.tech" / "klayout" / "python"
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("the kit's SG13_dev PCell library did not load")
+    return library
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 6)
+
+
+@dataclass(frozen=True)
+class PCellGeometry:
+    bbox: object  # klayout.db.DBox
+    pins: dict  # label text -> (layer name, DBox)
+
+
+def _key(params: dict) -> tuple:
+    return tuple(sorted((name, str(value)) for name, value in params.items()))
+
+
+def pcell_geometry(name: str, params: dict) -> PCellGeometry:
+    return _pcell_geometry(name, _key(params))
+
+
+@cache
+def _pcell_geometry(name: str, key: tuple) -> PCellGeometry:
+    import klayout.db as db
+
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name, "SG13_dev", dict(key))
+    if cell is None:
+        raise KitError(f"SG13_dev has no PCell '{name}'")
+
+    # pin shapes are on datatype 2, their names on TEXT
+    names = {}
+    text_layer = layout.find_layer(63, 0)
+    if text_layer is not None:
+        for shape in cell.each_shape(text_layer):
+            if shape.is_text():
+                names[shape.text.string] = shape.text.position().to_dtype(layout.dbu)
+    pins = {}
+    for metal in METALS:
+        number, _ = LAYERS[metal]
+        index = layout.find_layer(number, 2)
+        if index is None:
+            continue
+        for shape in cell.each_shape(index):
+            box = shape.dbbox()
+            for label, point in names.items():
+                if label not in pins and box.contains(point):
+                    pins[label] = (metal, box)
+    return PCellGeometry(cell.dbbox(), pins)

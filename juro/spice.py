@@ -1,0 +1,38 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from juro.kit import kit_root
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck: Path, folder: Path) -> str:
+    """Run one deck in batch mode in its own folder, with the kit's .spiceinit beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", str(Path(deck).resolve())],
+        cwd=folder, env=environment, capture_output=True, text=True,
+    )
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*Error|error on line|could not find", output, re.M | re.I):
+        raise SimulationError(f"ngspice failed on {deck}; see {folder / 'run.log'}")
+    return output
+
+
+def figures(text: str) -> dict[str, list[float]]:
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found

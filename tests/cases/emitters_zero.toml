@@ -1,0 +1,13 @@
+# expect: instance.q.params.emitters | 0 is out of range 1 to 10
+cell = "emitters_zero"
+kit = "ihp-sg13g2"
+ports = ["C", "B", "E", "GND"]
+
+[ring]
+net = "GND"
+
+[[instance]]
+name = "q"
+primitive = "npn_array"
+params = { emitters = 0 }
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }

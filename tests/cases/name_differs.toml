@@ -1,0 +1,13 @@
+# expect: cell | 'juro_other' differs from the file's name
+cell = "juro_other"
+kit = "ihp-sg13g2"
+ports = ["C", "B", "E", "GND"]
+
+[ring]
+net = "GND"
+
+[[instance]]
+name = "q"
+primitive = "npn_array"
+params = { emitters = 4 }
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }

@@ -1,0 +1,50 @@
+import pytest
+
+from juro.cli import main
+from conftest import CASES
+
+BAD = sorted(path for path in CASES.glob("*.toml") if "# expect: ok" not in path.read_text())
+
+
+def expected(path):
+    line = path.read_text().splitlines()[0]
+    assert line.startswith("# expect:"), f"{path.name} states no expected error"
+    key, reason = (part.strip() for part in line[len("# expect:"):].split("|"))
+    return key, reason
+
+
+@pytest.mark.parametrize("path", BAD, ids=[path.stem for path in BAD])
+def test_bad_description_stops_the_build(path, tmp_path, capsys):
+    stale = tmp_path / "spice" / f"{path.stem}.spice"
+    stale.parent.mkdir()
+    stale.write_text("* stale view of an earlier build\n")
+
+    assert main(["build", str(path), "--out", str(tmp_path)]) == 1
+
+    key, reason = expected(path)
+    message = capsys.readouterr().err
+    assert f"{path}: {key}: " in message or (not key and f"{path}: " in message)
+    assert reason in message
+    assert not any(tmp_path.rglob(f"{path.stem}.*")), "a view was left for a cell that failed"
+
+
+def test_every_case_states_what_it_expects():
+    for path in CASES.glob("*.toml"):
+        assert path.read_text().startswith("# expect:"), path.name
+
+
+def test_routed_pair_draws_route_and_via_stacks(tmp_path):
+    import klayout.db as db
+
+    assert main(["build", str(CASES / "routed_pair.toml"), "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "routed_pair.gds"))
+    top = layout.cell("routed_pair")
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(30, 0))).merged()
+    via2 = db.Region(top.begin_shapes_rec(layout.layer(29, 0)))
+    assert metal3.count() == 1, "the route is one piece of Metal3"
+    assert metal3.bbox().width() > 10000
+    assert via2.count() == 2, "one Via2 at each end"
+    netlist = (tmp_path / "spice" / "routed_pair.spice").read_text()
+    assert "Xleft C B E GND juro_npn_e1_n1" in netlist
+    assert "Xright C B E GND juro_npn_e1_n1" in netlist

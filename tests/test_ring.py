@@ -1,0 +1,96 @@
+import klayout.db as db
+import pytest
+
+from juro.checks.ring import check_file, main
+from juro.compiler import compile_file
+from juro.layout import build_layout
+from conftest import ROOT
+
+CELL = "juro_npn_x4"
+
+
+@pytest.fixture
+def layout():
+    return build_layout(compile_file(ROOT / "placements" / f"{CELL}.toml"))
+
+
+def write(layout, tmp_path, name=CELL):
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def ring_box(layout):
+    top = layout.cell(CELL)
+    return db.Region(top.begin_shapes_rec(layout.layer(1, 0))).bbox()
+
+
+def cut(layout, layers, box):
+    top = layout.cell(CELL)
+    top.flatten(True)
+    for layer in layers:
+        index = layout.layer(*layer)
+        region = db.Region(top.shapes(index)) - db.Region(box)
+        top.shapes(index).clear()
+        top.shapes(index).insert(region)
+
+
+def test_clean_cell_passes(layout, tmp_path):
+    assert check_file(write(layout, tmp_path)) == []
+
+
+def test_missing_ring_fails(layout, tmp_path):
+    top = layout.cell(CELL)
+    ring = next(inst for inst in top.each_inst() if inst.cell.name.startswith("juro_ring"))
+    ring.delete()
+    problems = check_file(write(layout, tmp_path))
+    assert problems and "ring open" in problems[0]
+
+
+def test_gap_through_the_ring_fails(layout, tmp_path):
+    outer = ring_box(layout)
+    gap = db.Box(outer.center().x - 500, outer.top - 2000, outer.center().x + 500, outer.top + 100)
+    cut(layout, [(1, 0), (14, 0), (8, 0), (6, 0)], gap)
+    problems = check_file(write(layout, tmp_path))
+    assert problems == [f"{CELL}: ring open: no closed loop of contacted ptap"]
+
+
+def test_gap_in_ring_metal_fails(layout, tmp_path):
+    outer = ring_box(layout)
+    gap = db.Box(outer.left - 100, outer.center().y - 300, outer.left + 1000, outer.center().y + 300)
+    cut(layout, [(8, 0)], gap)
+    problems = check_file(write(layout, tmp_path))
+    assert problems == [f"{CELL}: ring open: the Metal1 over the ptap ring has a gap"]
+
+
+def test_device_outside_the_ring_fails(layout, tmp_path):
+    top = layout.cell(CELL)
+    outer = ring_box(layout)
+    device = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
+    top.insert(db.CellInstArray(device.cell_index(), db.Trans(outer.right + 5000, outer.center().y)))
+    problems = check_file(write(layout, tmp_path))
+    assert len(problems) == 1
+    assert "npn13G2 device outside the ring" in problems[0]
+
+
+def test_two_rings_fail(layout, tmp_path):
+    top = layout.cell(CELL)
+    ring = next(inst for inst in top.each_inst() if inst.cell.name.startswith("juro_ring"))
+    shift = db.Trans(ring_box(layout).width() + 2000, 0)
+    top.insert(db.CellInstArray(ring.cell_index, shift * ring.trans))
+    problems = check_file(write(layout, tmp_path))
+    assert problems == [f"{CELL}: ring open: the ptap forms 2 loops, not one"]
+
+
+def test_missing_cell_fails(layout, tmp_path):
+    path = write(layout, tmp_path)
+    assert check_file(path, "juro_npn_x10") == ["juro_npn_x10: cell missing from the GDS"]
+
+
+def test_garbled_and_missing_files_fail(tmp_path, capsys):
+    garbled = tmp_path / f"{CELL}.gds"
+    garbled.write_bytes(b"not a stream file\n")
+    assert "cannot read the GDS" in check_file(garbled)[0]
+    assert "cannot read the GDS" in check_file(tmp_path / "absent.gds")[0]
+    assert main([str(garbled)]) == 1
+    assert "cannot read" in capsys.readouterr().out
