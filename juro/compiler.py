@@ -69,7 +69,13 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
 
     # ROUTES
     for route in description.routes:
-        ends = [_route_end(description, placed, route, end) for end in (route.start, route.end)]
+        ends = [_route_end(description, placed, route, end) for end in (route.start, route.end) if end != "ring"]
+        if len(ends) == 1:
+            if not description.ring:
+                raise fail(route.key, "the cell has no ring to route to")
+            ends.append((description.ring.net, _ring_end(top, ends[0][1])))
+        elif not ends:
+            raise fail(route.key, "a route must start at an instance's pin")
         if ends[0][0] != ends[1][0]:
             raise fail(route.key, f"joins net {ends[0][0]} to net {ends[1][0]}")
         _draw_route(top, route, ends[0][1], ends[1][1], ends[0][0])
@@ -143,6 +149,22 @@ def _route_end(description, placed, route, end: str) -> tuple[str, Pin]:
         raise description.error(route.key, f"{name} has no pin {pin_name} on metal")
     pin = pins[0]
     return placement.nets[pin_name], Pin(pin.net, pin.layer, pin.box.transformed(placement.trans))
+
+
+def _ring_end(top: Cell, other: Pin) -> Pin:
+    """The point on the ring's centre line nearest the other end of the route."""
+    target = other.box.center()
+    ring = next(placement for placement in top.placements if placement.name == "ring")
+    best = None
+    for pin in ring.cell.pins:
+        side = pin.box.transformed(ring.trans)
+        if side.width() < side.height():
+            point = db.DPoint(side.center().x, min(max(target.y, side.bottom), side.top))
+        else:
+            point = db.DPoint(min(max(target.x, side.left), side.right), side.center().y)
+        if best is None or point.distance(target) < best.distance(target):
+            best = point
+    return Pin("", "Metal1", db.DBox(best, best))
 
 
 def _draw_route(top: Cell, route, start: Pin, end: Pin, net: str) -> None:

@@ -152,8 +152,8 @@ def _route(table: dict, key: str, fail) -> Route:
     ends = []
     for end in ("from", "to"):
         pin = _text(table, end, f"{key}.{end}", fail)
-        if pin.count(".") != 1:
-            raise fail(f"{key}.{end}", f"'{pin}' is not INSTANCE.PIN")
+        if pin != "ring" and pin.count(".") != 1:
+            raise fail(f"{key}.{end}", f"'{pin}' is neither INSTANCE.PIN nor ring")
         ends.append(pin)
     layer = _text(table, "layer", f"{key}.layer", fail)
     if layer not in METALS:

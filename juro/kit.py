@@ -23,15 +23,19 @@ LAYERS = {
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "ThickGateOx": (44, 0),
     "HeatTrans": (51, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "PolyRes": (128, 0),
+    "Vmim": (129, 0),
     "prBoundary": (189, 0),
 }
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 LABEL_DATATYPE = 25
 BOUNDARY = LAYERS["prBoundary"]
 
@@ -40,7 +44,6 @@ CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 CONT_IN_ACTIV = 0.07
 PSD_OVER_ACTIV = 0.03
-METAL_MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2}
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_IN_METAL = 0.05

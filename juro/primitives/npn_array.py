@@ -33,6 +33,7 @@ def npn_array(
     if devices > 1:
         name += f"_p{round(pitch * 1000)}"
     cell = Cell(name, list(PINS))
+    cell.values["emitters"] = emitters * devices
     params = {"Nx": emitters, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH}
     for index in range(devices):
         trans = db.DCplxTrans(index * pitch, 0)

@@ -1,0 +1,237 @@
+import klayout.db as db
+
+from juro.cell import Cell, Device, ParameterError, Pin
+from juro.kit import CONT_SIZE, VIA_SIZE, pcell_geometry, snap
+from juro.primitives.guard_ring import _contact_row
+from juro.primitives.npn_array import EMITTER_LENGTH, EMITTER_WIDTH
+from juro.primitives.pattern import parse_pattern
+
+UNITS = ("npn13G2", "sg13_lv_nmos", "sg13_hv_pmos")
+MOS = {
+    "sg13_lv_nmos": {"pcell": "nmos", "w_min": 0.15, "l_min": 0.13},
+    "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40},
+}
+STRAP_WIDTH = 0.4
+STRAP_PITCH = 0.8
+STUB_WIDTH = 0.29
+HALF_VIA = VIA_SIZE / 2
+
+
+def mirror_array(
+    unit: str = "npn13G2",
+    pattern: str = "BBABB",
+    ratio: str = "1:4",
+    w: float | None = None,
+    l: float | None = None,
+    pitch: float | None = None,
+) -> Cell:
+    """One row of mirror units in a common-centroid pattern, with a shorted dummy at each end."""
+    if unit not in UNITS:
+        raise ParameterError("unit", f"'{unit}' is not one of {', '.join(UNITS)}")
+    rows = parse_pattern(pattern, ratio)
+    if len(rows) > 1:
+        raise ParameterError("pattern", "the mirror array places one row; give the pattern without spaces")
+    if unit == "npn13G2":
+        if w is not None or l is not None:
+            raise ParameterError("w", "an npn13G2 unit has one fixed 0.07 x 0.9 um2 emitter")
+        return _npn_row(rows[0], ratio, pitch)
+    w, l = _mos_size(unit, w, l)
+    return _mos_row(unit, rows[0], ratio, w, l, pitch)
+
+
+def _mos_size(unit: str, w, l) -> tuple[float, float]:
+    limits = MOS[unit]
+    for name, value, least in (("w", w, limits["w_min"]), ("l", l, limits["l_min"])):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ParameterError(name, f"a {unit} unit needs {name} in um")
+        if value < least - 1e-9:
+            raise ParameterError(name, f"{value} um is below the kit's minimum {least} um")
+        if value < 0.3 and abs(value * 100 - round(value * 100)) > 1e-6:
+            raise ParameterError(name, f"{value} um is under 0.3 um and no multiple of 10 nm")
+    return snap(w), snap(l)
+
+
+def _slots(row: str, pitch: float) -> list[tuple[float, str]]:
+    """x and letter of every unit, a dummy ('') at each end."""
+    return [(index * pitch, letter) for index, letter in enumerate(" " + row + " ")]
+
+
+def _straps(cell: Cell, stubs: dict, prefix: str, first_y: float, step: float) -> None:
+    """Horizontal Metal3 straps, one per letter, fed from Metal2 stubs through Via2."""
+    for index, letter in enumerate(sorted(stubs)):
+        y = first_y + index * step
+        xs = [x for x, _ in stubs[letter]]
+        strap = db.DBox(min(xs) - STRAP_WIDTH, y - STRAP_WIDTH / 2, max(xs) + STRAP_WIDTH, y + STRAP_WIDTH / 2)
+        net = prefix + letter
+        cell.add("Metal3", strap, net)
+        cell.pins.append(Pin(net, "Metal3", strap))
+        for x, start in stubs[letter]:
+            _stub(cell, x, start, y, net)
+
+
+def _stub(cell: Cell, x: float, start: float, end: float, net: str) -> None:
+    """Via1 at start, a Metal2 run to end, Via2 at end."""
+    low, high = sorted((start, end))
+    half = STUB_WIDTH / 2
+    cell.add("Metal2", db.DBox(x - half, low - HALF_VIA - 0.05, x + half, high + HALF_VIA + 0.05), net)
+    cell.add("Via1", _square(x, start, VIA_SIZE), net)
+    cell.add("Via2", _square(x, end, VIA_SIZE), net)
+
+
+def _square(x: float, y: float, size: float) -> db.DBox:
+    return db.DBox(snap(x - size / 2), snap(y - size / 2), snap(x - size / 2) + size, snap(y - size / 2) + size)
+
+
+class _Stubs(dict):
+    def add(self, letter: str, x: float, y: float) -> None:
+        self.setdefault(letter, []).append((x, y))
+
+    def __missing__(self, key):
+        return []
+
+
+def _npn_row(row: str, ratio: str, pitch: float | None) -> Cell:
+    pcell = {"Nx": 1}
+    geometry = pcell_geometry("npn13G2", pcell)
+    width = geometry.bbox.width()
+    pitch = _pitch(pitch, width)
+    letters = sorted(set(row))
+    ports = [f"C{letter}" for letter in letters] + ["B", "E", "SUB"]
+    cell = Cell(f"juro_mirror_npn_{row}_p{round(pitch * 1000)}", ports)
+    cell.values["ratio"] = ratio
+
+    _, c_box = geometry.pins["C"]
+    _, b_box = geometry.pins["B"]
+    _, e_box = geometry.pins["E"]
+    params = {"Nx": 1, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH}
+    slots = _slots(row, pitch)
+    stubs = _Stubs()
+    for index, (x, letter) in enumerate(slots):
+        trans = db.DCplxTrans(x, 0)
+        if letter == " ":
+            nets = ("E", "E", "E", "SUB")
+            name = f"qd{index}"
+            plate = db.DBox(min(b_box.left, c_box.left), b_box.bottom, max(b_box.right, c_box.right), c_box.top)
+            cell.add("Metal1", plate.moved(x, 0), "E")
+        else:
+            nets = (f"C{letter}", "B", "E", "SUB")
+            name = f"q{index}"
+            stubs.add(letter, x, c_box.center().y)
+        cell.devices.append(Device(name, "npn13G2", nets, params, "npn13G2", pcell, trans))
+
+    # COMMON RAILS
+    emitter = db.DBox(e_box.left, e_box.bottom, e_box.right + slots[-1][0], e_box.top)
+    base = db.DBox(b_box.left + pitch, b_box.bottom, b_box.right + slots[-2][0], b_box.top)
+    cell.add("Metal2", emitter, "E")
+    cell.add("Metal1", base, "B")
+    cell.pins += [Pin("E", "Metal2", emitter), Pin("B", "Metal1", base)]
+
+    _straps(cell, stubs, "C", c_box.top + 0.75, STRAP_PITCH)
+    cell.boundary = geometry.bbox.dup()
+    cell.boundary.right += slots[-1][0]
+    return cell
+
+
+def _mos_row(unit: str, row: str, ratio: str, w: float, l: float, pitch: float | None) -> Cell:
+    pcell = {"w": f"{w}u", "l": f"{l}u", "ng": 1}
+    geometry = pcell_geometry(MOS[unit]["pcell"], pcell)
+    strips = sorted(_metal1_pins(MOS[unit]["pcell"], pcell), key=lambda box: box.left)
+    source, drain = strips[0], strips[-1]
+    gate = _gate(MOS[unit]["pcell"], pcell)
+    activ_width = drain.right + 0.07
+    pitch = _pitch(pitch, activ_width + 1.0)
+    pmos = unit == "sg13_hv_pmos"
+    bulk = "NW" if pmos else "SUB"
+    letters = sorted(set(row))
+    ports = [f"D{letter}" for letter in letters] + ["G", "S"] + (["NW", "SUB"] if pmos else ["SUB"])
+    kind = "hvp" if pmos else "lvn"
+    cell = Cell(f"juro_mirror_{kind}_{row}_w{round(w * 1000)}_l{round(l * 1000)}_p{round(pitch * 1000)}", ports)
+    cell.values["ratio"] = ratio
+
+    params = {"w": f"{w}u", "l": f"{l}u", "ng": 1, "m": 1}
+    slots = _slots(row, pitch)
+    poly_top = gate.top
+    gate_row = db.DBox(0, poly_top + 0.07, 0, poly_top + 0.33)
+    pad_bottom = -0.5
+    stubs = _Stubs()
+    for index, (x, letter) in enumerate(slots):
+        trans = db.DCplxTrans(x, 0)
+        centre = gate.center().x + x
+        half = max(l, 0.3) / 2
+        cell.add("GatPoly", db.DBox(centre - half, poly_top - 0.05, centre + half, poly_top + 0.4))
+        cell.add("Cont", _square(centre, poly_top + 0.2, CONT_SIZE))
+        for strip in (source, drain):
+            pad = db.DBox(strip.center().x - 0.15, pad_bottom, strip.center().x + 0.15, 0.1).moved(x, 0)
+            cell.add("Metal1", pad)
+        stubs.add("S", source.center().x + x, (pad_bottom + 0.1) / 2)
+        if letter == " ":
+            nets = ("S", "S", "S", bulk)
+            name = f"md{index}"
+            plate = db.DBox(source.left, pad_bottom, drain.right, gate_row.top).moved(x, 0)
+            cell.add("Metal1", plate, "S")
+        else:
+            nets = (f"D{letter}", "G", "S", bulk)
+            name = f"m{index}"
+            stubs.add(f"D{letter}", drain.center().x + x, (pad_bottom + 0.1) / 2)
+        cell.devices.append(Device(name, unit, nets, params, MOS[unit]["pcell"], pcell, trans))
+
+    # GATE RAIL
+    first, last = slots[1][0], slots[-2][0]
+    rail = db.DBox(gate.center().x + first - 0.15, gate_row.bottom, gate.center().x + last + 0.15, gate_row.top)
+    cell.add("Metal1", rail, "G")
+    cell.pins.append(Pin("G", "Metal1", rail))
+
+    # SOURCE AND DRAIN STRAPS below the row, the source strap nearest
+    source_stubs = _Stubs({"": stubs.pop("S")})
+    _straps(cell, source_stubs, "S", pad_bottom - 0.7, -STRAP_PITCH)
+    drain_stubs = _Stubs({key[1:]: value for key, value in stubs.items()})
+    _straps(cell, drain_stubs, "D", pad_bottom - 0.7 - STRAP_PITCH, -STRAP_PITCH)
+
+    outline = geometry.bbox.dup()
+    outline.right += slots[-1][0]
+    if pmos:
+        outline += _well_tap(cell, outline, gate_row.top + 0.4, slots[-1][0] + activ_width)
+    cell.boundary = outline
+    return cell
+
+
+def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float) -> db.DBox:
+    """NWell and thick oxide over the whole row, with an n+ tap strip above the gate rail."""
+    tap = db.DBox(0, bottom, right, bottom + 0.6)
+    cell.add("Activ", tap, "NW")
+    cell.add("Metal1", tap, "NW")
+    cell.pins.append(Pin("NW", "Metal1", tap))
+    inset = (tap.height() - CONT_SIZE) / 2
+    for x in _contact_row(tap.left + 0.07, tap.right - 0.07):
+        cell.add("Cont", db.DBox(x, tap.bottom + inset, x + CONT_SIZE, tap.bottom + inset + CONT_SIZE))
+    well = db.DBox(outline.left, outline.bottom, outline.right, tap.top + 0.62)
+    cell.add("ThickGateOx", well)
+    cell.add("NWell", well, "NW")
+    return well
+
+
+def _pitch(pitch, least: float) -> float:
+    if pitch is None:
+        return snap(least)
+    if isinstance(pitch, bool) or not isinstance(pitch, (int, float)) or pitch < least - 1e-6:
+        raise ParameterError("pitch", f"{pitch!r} um is below the unit's width {least:.3f} um")
+    return snap(pitch)
+
+
+def _metal1_pins(name: str, params: dict) -> list[db.DBox]:
+    return list(_pcell_boxes(name, params, (8, 2)))
+
+
+def _gate(name: str, params: dict) -> db.DBox:
+    return _pcell_boxes(name, params, (5, 2))[0]
+
+
+def _pcell_boxes(name: str, params: dict, layer: tuple) -> list[db.DBox]:
+    from juro.kit import pcell_library
+
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name, "SG13_dev", params)
+    index = layout.find_layer(*layer)
+    return [shape.dbbox() for shape in cell.each_shape(index)] if index is not None else []

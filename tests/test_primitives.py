@@ -1,0 +1,63 @@
+import pytest
+
+from juro.cell import ParameterError
+from juro.primitives.cmim_array import cmim_array
+from juro.primitives.mirror_array import mirror_array
+from juro.primitives.pattern import parse_pattern
+from juro.primitives.rppd_array import rppd_array, segment_ohm
+
+
+@pytest.mark.parametrize(
+    "pattern, ratio",
+    [("ABBA", "1:1"), ("BBABB", "1:4"), ("ABCCBA", "1:1:1"), ("ABAB BABA", "1:1"), ("AB BA", "2:2")],
+)
+def test_balanced_patterns_pass(pattern, ratio):
+    assert parse_pattern(pattern, ratio) == pattern.split()
+
+
+@pytest.mark.parametrize("pattern", ["AB AB", "ABAB", "AAB", "ABBA BAAB BBAA"])
+def test_unbalanced_patterns_fail(pattern):
+    counts = [pattern.count("A"), pattern.count("B")]
+    with pytest.raises(ParameterError, match="centroid|differ"):
+        parse_pattern(pattern, f"{counts[0]}:{counts[1]}")
+
+
+def test_rows_of_unequal_length_fail():
+    with pytest.raises(ParameterError, match="rows differ in length"):
+        parse_pattern("ABBA BA", "1:1")
+
+
+def test_single_letter_fails():
+    with pytest.raises(ParameterError, match="two letters"):
+        parse_pattern("AAAA", "1")
+
+
+def test_ladder_joins_ends_alternately_and_taps_every_junction():
+    cell = rppd_array(w=2.0, l=3.59, series=4, taps=True)
+    segments = [device for device in cell.devices if not device.name.startswith("rd")]
+    assert [device.nets[:2] for device in segments] == [("P", "T1"), ("T2", "T1"), ("T2", "T3"), ("N", "T3")]
+    assert cell.ports == ["P", "N", "T1", "T2", "T3", "DL", "DR", "SUB"]
+    assert cell.values["resistance_ohm"] == pytest.approx(4 * segment_ohm(2.0, 3.59))
+    dummies = [device for device in cell.devices if device.name.startswith("rd")]
+    assert [device.nets for device in dummies] == [("DL", "DL", "SUB"), ("DR", "DR", "SUB")]
+
+
+def test_parallel_segments_divide_the_value():
+    cell = rppd_array(w=2.0, l=4.0, series=1, parallel=2)
+    assert cell.values["resistance_ohm"] == pytest.approx(segment_ohm(2.0, 4.0) / 2)
+    assert sum(1 for device in cell.devices if device.nets[:2] == ("P", "N")) == 2
+
+
+def test_mirror_dummies_are_shorted_to_the_common_terminal():
+    cell = mirror_array(unit="sg13_hv_pmos", pattern="ABCCBA", ratio="1:1:1", w=2.0, l=2.0)
+    dummies = [device for device in cell.devices if device.name.startswith("md")]
+    assert len(dummies) == 2
+    assert all(device.nets == ("S", "S", "S", "NW") for device in dummies)
+    letters = [device.nets[0] for device in cell.devices if not device.name.startswith("md")]
+    assert letters == ["DA", "DB", "DC", "DC", "DB", "DA"]
+
+
+def test_cmim_array_value_counts_every_unit():
+    cell = cmim_array(w=8.11, l=8.11, rows=2, columns=3)
+    assert len(cell.devices) == 6
+    assert cell.values["capacitance_f"] == pytest.approx(6 * (1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11))

@@ -65,8 +65,23 @@ the reason, and any earlier views of that cell are deleted.
 
 | primitive | parameters | pins |
 |---|---|---|
-| `npn_array` | `emitters` (1 to 10), `devices` (1 to 16), `pitch` in um | C, B, E on Metal1 and Metal2, SUB through the substrate |
-| ring | `width`, `clearance` in um | the ring's net on Metal1 |
+| `npn_array` | `emitters` (1 to 10), `devices` (1 to 16), `pitch` | C and B on Metal1, E on Metal2 |
+| `mirror_array` | `unit` (npn13G2, sg13_lv_nmos, sg13_hv_pmos), `pattern`, `ratio`, `w`, `l`, `pitch` | CA, CB ... or DA, DB ... on Metal3, B or G on Metal1, E on Metal2 or S on Metal3, NW on Metal1 |
+| `rppd_array` | `w`, `l`, `series`, `parallel`, `taps`, `spacing` | P, N and T1 ... on Metal1, dummies DL and DR on Metal1 |
+| `cmim_array` | `w`, `l`, `rows`, `columns` | PLUS on TopMetal1, MINUS on Metal5 |
+| ring | `width`, `clearance` | the ring's net on Metal1 |
+
+Sizes are in um. Every primitive with devices also has the pin SUB, which is reached through the
+substrate and must sit on the ring's net. A mirror pattern is a row of letters with a common
+centroid (ABBA, BBABB, ABCCBA), and the ratio must match its letter counts. Each pattern gets a
+shorted dummy unit at both ends. The mirror array places one row, so two-row patterns such as
+ABAB BABA are refused for now. The diode connection of a mirror is left to the cell that uses it.
+rppd dummies are routed to the ring with `to = "ring"`.
+
+The compiler states a value for each array: the emitter count, the mirror ratio, the resistance
+from the process specification's sheet resistance (260 ohm/sq), line width delta (6 nm) and
+metal-to-body resistance (35 ohm um), and the capacitance from its MIM area (1.5 fF/um2) and
+perimeter (40 aF/um) figures. The values bench measures every array cell against that value.
 
 `make check-rings` confirms that every cell with a ring has one closed ptap loop around all of
 its devices.
