@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESCRIPTIONS := $(wildcard placements/*.toml)
 RING_CELLS := $(basename $(notdir $(shell grep -l '^\[ring\]' $(DESCRIPTIONS))))
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/bias.toml
 
 .PHONY: all build check-rings test signoff clean
 

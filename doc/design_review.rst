@@ -28,13 +28,19 @@ Findings of the plan review
      - VBB from a supply-independent reference that tracks Q2's VBE, VCE1 held near 1.2 V, a sink
        for Q2's reverse base current, QB1 fed from a lower rail; rows stress_vce, stress_vcb and
        stress_lv
-     - not built yet: the bias cell and its dc bench
+     - the bias cell's dc bench in ``signoff run signoff/bias.toml``, on the schematic: VCE of
+       every npn13G2 in the cell at most 1.19 V and Q1's held 1.2 V, VCB at most 0.39 V; VBB is
+       a diode over a VBE multiplier, QB1's collector sits on VBB, and the span study shows VBB
+       rising by at most 166 mV when 220 µA is pushed into it (doc/bias.rst). stress_lv waits
+       for the DAC's switches. Judged with Q2 in place once the unit core exists
    * - 2
      - The trim span was set on I_REF while the rows judge I_C
      - typical at 27 °C: ±24 % in I_REF gives −15 % / +13 % in I_C at 3.3 V
      - high
      - every trim figure is sized on I_C from the simulated transfer
-     - not built yet: the trim bench of the bias cell
+     - the span study ``signoff sim signoff/bias.toml span --schematic``: the local exponent is
+       0.58 to 0.70 at every corner, and the DAC span is sized on I_C (0.549 to 1.581 of the
+       centre I_REF for 14 mA). The trim bench comes with the DAC
    * - 3
      - A 5-bit DAC with 3 % steps cannot cover the corner spread
      - slow at 3.3 V gives 8.6 mA at the centre code, the bcs pair 17.5 mA; 8.2 to 20.6 mA over
@@ -47,7 +53,9 @@ Findings of the plan review
      - typical at 3.63 V trimmed at 27 °C: +6.6 % at −40 °C and +8 % at 125 °C
      - high
      - fixed VCE1, one PTAT slope taken from the simulated loop
-     - not built yet: the hold bench of the bias cell
+     - the span study shows the loop's drift at fixed I_REF equal at 2.97 and 3.63 V within
+       0.05 %; the hold bench in ``signoff run signoff/bias.toml`` gives at most 1.99 % drift of
+       the whole cell at its centre segment. ic_hold itself waits for the trim search
    * - 5
      - Gmax at 160 GHz is below 8 dB at the slow corner before extraction
      - slow at 2.97 V and 125 °C: MAG 7.8 dB at 12 mA, 8.5 dB at 16 mA
@@ -82,7 +90,8 @@ Findings of the plan review
      - VCC ramp from 0 to 2.97 V at −40 °C: the reference has an exact zero-current solution
      - medium
      - a start-up circuit and a startup bench with 10 ns and 10 µs ramps, row startup
-     - not built yet: the reference and its startup bench
+     - the startup bench in ``signoff run signoff/bias.toml``: 0.00036 % at worst over the
+       −40 °C and 125 °C corners at 2.97 and 3.63 V, on the schematic
    * - 10
      - A wider DAC may trim a halved mirror back
      - bcs corners with a 3.8 to 1 span

@@ -63,6 +63,7 @@ class Cell:
     labels: list[Label] = field(default_factory=list)
     boundary: db.DBox = field(default_factory=db.DBox)
     values: dict[str, float] = field(default_factory=dict)
+    reserved: list[str] = field(default_factory=list)  # ports that connect to nothing yet
 
     def add(self, layer: str, box: db.DBox, net: str = "") -> None:
         self.shapes.append(Shape(layer, box, net))

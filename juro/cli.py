@@ -23,7 +23,7 @@ def build(path: Path, out: Path) -> None:
     layout = build_layout(top)
     texts = {
         "spice": netlist(top, path.as_posix()),
-        "lef": lef(layout, top.name, top.ports, path.as_posix()),
+        "lef": lef(layout, top.name, [port for port in top.ports if port not in top.reserved], path.as_posix()),
     }
     try:
         for view, target in targets.items():

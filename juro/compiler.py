@@ -19,6 +19,7 @@ def compile_file(path, stack: tuple = ()) -> Cell:
 def compile_description(description: desc.Description, stack: tuple = ()) -> Cell:
     fail = description.error
     top = Cell(description.cell, list(description.ports))
+    top.reserved = list(description.reserved)
 
     # INSTANCES
     placed = {}
@@ -62,6 +63,10 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
             count[net] = count.get(net, 0) + 1
     for port in top.ports:
         count[port] = count.get(port, 0) + 1
+    for port in description.reserved:
+        if count[port] > 1:
+            raise fail("reserved", f"port {port} is reserved but connects to an instance")
+        count[port] = 2
     for net, number in sorted(count.items()):
         if number == 1:
             where = "ports" if net in top.ports else "instance"
@@ -87,6 +92,8 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
             top.pins.append(Pin(net, pin.layer, pin.box.transformed(placement.trans)))
     for port in top.ports:
         pins = [pin for pin in top.pins if pin.net == port]
+        if port in description.reserved:
+            continue
         if not pins:
             raise fail("ports", f"port {port} reaches no metal")
         pins.sort(key=lambda pin: (METALS.index(pin.layer), -pin.box.area()))

@@ -7,7 +7,7 @@ from juro.kit import KitError, METALS, check_kit
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]]*$")
-TOP_KEYS = {"cell", "kit", "ports", "ring", "instance", "route"}
+TOP_KEYS = {"cell", "kit", "ports", "reserved", "ring", "instance", "route"}
 RING_KEYS = {"net", "width", "clearance"}
 INSTANCE_KEYS = {"name", "primitive", "cell", "params", "at", "orientation", "pins"}
 ROUTE_KEYS = {"from", "to", "layer", "width", "waypoints"}
@@ -56,6 +56,7 @@ class Description:
     cell: str
     kit: str
     ports: list[str]
+    reserved: list[str]
     ring: Ring | None
     instances: list[Instance] = field(default_factory=list)
     routes: list[Route] = field(default_factory=list)
@@ -92,6 +93,13 @@ def read(path) -> Description:
     if len(set(ports)) != len(ports):
         raise fail("ports", "a port is listed twice")
 
+    reserved = data.get("reserved", [])
+    if not isinstance(reserved, list) or not all(isinstance(p, str) for p in reserved):
+        raise fail("reserved", "must be a list of port names")
+    for port in reserved:
+        if port not in ports:
+            raise fail("reserved", f"{port} is not a port")
+
     ring = None
     if "ring" in data:
         table = data["ring"]
@@ -117,7 +125,7 @@ def read(path) -> Description:
     routes = []
     for index, table in enumerate(_tables(data, "route", fail)):
         routes.append(_route(table, f"route[{index}]", fail))
-    return Description(path, cell, kit, ports, ring, instances, routes)
+    return Description(path, cell, kit, ports, reserved, ring, instances, routes)
 
 
 def _instance(table: dict, key: str, fail) -> Instance:

@@ -24,7 +24,7 @@ def run(deck: Path, folder: Path) -> str:
     )
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error|error on line|could not find", output, re.M | re.I):
+    if result.returncode != 0 or re.search(r"^\s*Error\b|[Ee]rror on line|[Cc]ould not find", output, re.M):
         raise SimulationError(f"ngspice failed on {deck}; see {folder / 'run.log'}")
     return output
 

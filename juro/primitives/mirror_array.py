@@ -6,10 +6,11 @@ from juro.primitives.guard_ring import _contact_row
 from juro.primitives.npn_array import EMITTER_LENGTH, EMITTER_WIDTH
 from juro.primitives.pattern import parse_pattern
 
-UNITS = ("npn13G2", "sg13_lv_nmos", "sg13_hv_pmos")
+UNITS = ("npn13G2", "sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MOS = {
-    "sg13_lv_nmos": {"pcell": "nmos", "w_min": 0.15, "l_min": 0.13},
-    "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40},
+    "sg13_lv_nmos": {"pcell": "nmos", "w_min": 0.15, "l_min": 0.13, "kind": "lvn"},
+    "sg13_hv_nmos": {"pcell": "nmosHV", "w_min": 0.30, "l_min": 0.45, "kind": "hvn"},
+    "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40, "kind": "hvp"},
 }
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
@@ -37,6 +38,22 @@ def mirror_array(
         return _npn_row(rows[0], ratio, pitch)
     w, l = _mos_size(unit, w, l)
     return _mos_row(unit, rows[0], ratio, w, l, pitch)
+
+
+def mos_array(
+    unit: str = "sg13_hv_nmos",
+    w: float = 1.0,
+    l: float = 1.0,
+    devices: int = 1,
+    pitch: float | None = None,
+) -> Cell:
+    """Parallel MOS units in one row with common D, G and S, for switches, cascodes and sources."""
+    if unit not in MOS:
+        raise ParameterError("unit", f"'{unit}' is not one of {', '.join(MOS)}")
+    if isinstance(devices, bool) or not isinstance(devices, int) or not 1 <= devices <= 32:
+        raise ParameterError("devices", f"{devices!r} is out of range 1 to 32")
+    w, l = _mos_size(unit, w, l)
+    return _mos_row(unit, "A" * devices, "", w, l, pitch, dummies=False)
 
 
 def _mos_size(unit: str, w, l) -> tuple[float, float]:
@@ -132,7 +149,9 @@ def _npn_row(row: str, ratio: str, pitch: float | None) -> Cell:
     return cell
 
 
-def _mos_row(unit: str, row: str, ratio: str, w: float, l: float, pitch: float | None) -> Cell:
+def _mos_row(
+    unit: str, row: str, ratio: str, w: float, l: float, pitch: float | None, dummies: bool = True
+) -> Cell:
     pcell = {"w": f"{w}u", "l": f"{l}u", "ng": 1}
     geometry = pcell_geometry(MOS[unit]["pcell"], pcell)
     strips = sorted(_metal1_pins(MOS[unit]["pcell"], pcell), key=lambda box: box.left)
@@ -143,13 +162,19 @@ def _mos_row(unit: str, row: str, ratio: str, w: float, l: float, pitch: float |
     pmos = unit == "sg13_hv_pmos"
     bulk = "NW" if pmos else "SUB"
     letters = sorted(set(row))
-    ports = [f"D{letter}" for letter in letters] + ["G", "S"] + (["NW", "SUB"] if pmos else ["SUB"])
-    kind = "hvp" if pmos else "lvn"
-    cell = Cell(f"juro_mirror_{kind}_{row}_w{round(w * 1000)}_l{round(l * 1000)}_p{round(pitch * 1000)}", ports)
-    cell.values["ratio"] = ratio
+    drains = {letter: f"D{letter}" if dummies else "D" for letter in letters}
+    ports = list(drains.values()) + ["G", "S"] + (["NW", "SUB"] if pmos else ["SUB"])
+    kind = MOS[unit]["kind"]
+    size = f"w{round(w * 1000)}_l{round(l * 1000)}_p{round(pitch * 1000)}"
+    if dummies:
+        cell = Cell(f"juro_mirror_{kind}_{row}_{size}", ports)
+        cell.values["ratio"] = ratio
+        slots = _slots(row, pitch)
+    else:
+        cell = Cell(f"juro_mos_{kind}_n{len(row)}_{size}", ports)
+        slots = [(index * pitch, letter) for index, letter in enumerate(row)]
 
     params = {"w": f"{w}u", "l": f"{l}u", "ng": 1, "m": 1}
-    slots = _slots(row, pitch)
     poly_top = gate.top
     gate_row = db.DBox(0, poly_top + 0.07, 0, poly_top + 0.33)
     pad_bottom = -0.5
@@ -170,13 +195,14 @@ def _mos_row(unit: str, row: str, ratio: str, w: float, l: float, pitch: float |
             plate = db.DBox(source.left, pad_bottom, drain.right, gate_row.top).moved(x, 0)
             cell.add("Metal1", plate, "S")
         else:
-            nets = (f"D{letter}", "G", "S", bulk)
+            nets = (drains[letter], "G", "S", bulk)
             name = f"m{index}"
-            stubs.add(f"D{letter}", drain.center().x + x, (pad_bottom + 0.1) / 2)
+            stubs.add(drains[letter], drain.center().x + x, (pad_bottom + 0.1) / 2)
         cell.devices.append(Device(name, unit, nets, params, MOS[unit]["pcell"], pcell, trans))
 
     # GATE RAIL
-    first, last = slots[1][0], slots[-2][0]
+    active = [x for x, letter in slots if letter != " "]
+    first, last = active[0], active[-1]
     rail = db.DBox(gate.center().x + first - 0.15, gate_row.bottom, gate.center().x + last + 0.15, gate_row.top)
     cell.add("Metal1", rail, "G")
     cell.pins.append(Pin("G", "Metal1", rail))
@@ -191,6 +217,8 @@ def _mos_row(unit: str, row: str, ratio: str, w: float, l: float, pitch: float |
     outline.right += slots[-1][0]
     if pmos:
         outline += _well_tap(cell, outline, gate_row.top + 0.4, slots[-1][0] + activ_width)
+    elif unit == "sg13_hv_nmos":
+        cell.add("ThickGateOx", outline)
     cell.boundary = outline
     return cell
 

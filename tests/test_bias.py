@@ -1,0 +1,50 @@
+import pytest
+
+from juro.cli import build
+from juro.post.dc import overhead_pct, read_raw
+from juro.primitives.rppd_array import segment_ohm
+from juro.spice import run
+from conftest import ROOT
+
+# resistors of juro_bias as its description draws them, at the typical corner
+R_PTAT = 4 * segment_ohm(2.0, 4.935)
+R_CTAT = 4 * segment_ohm(1.0, 31.85)
+R_DAC = 4 * segment_ohm(2.0, 12.655)
+R_1K = segment_ohm(2.0, 7.445)
+
+
+@pytest.fixture(scope="module")
+def dc(tmp_path_factory):
+    build(ROOT / "placements" / "juro_bias.toml", ROOT / "build")
+    folder = tmp_path_factory.mktemp("dc")
+    return run(ROOT / "benches" / "bias" / "dc.sp", folder), read_raw(folder / "dc_op.raw")
+
+
+def branches(values: dict) -> dict[str, float]:
+    """Supply current of each branch, from node voltages across the cell's resistors."""
+    ptat = values["v(xdut.qbe)"] / R_PTAT
+    ctat = values["v(xdut.sct)"] / R_CTAT
+    dac = values["v(xdut.deo)"] / R_DAC
+    reference = (values["v(xdut.no)"] - values["v(xdut.na)"]) / R_1K
+    return {
+        "ptat core, DAC input, cascode bias and start-up kill": 6 * ptat,
+        "VBB generator": 10 * ptat,
+        "ctat branch and its copy": 2 * ctat,
+        "DAC output": dac,
+        "reference into node A": reference,
+    }
+
+
+def test_overhead_matches_the_sum_of_its_branches(dc):
+    printed, values = dc
+    figure, currents = overhead_pct(printed)
+    core = values["i(vic)"]
+    hand = 100 * sum(branches(values).values()) / core
+    assert figure == pytest.approx(hand, rel=0.03)
+    assert currents["supply_ma__vdd12"] == pytest.approx(0, abs=1e-6)
+
+
+def test_node_a_gets_five_times_the_dac_output(dc):
+    _, values = dc
+    found = branches(values)
+    assert found["reference into node A"] == pytest.approx(5 * found["DAC output"], rel=0.03)

@@ -56,6 +56,9 @@ layer = "Metal3"
 width = 0.5
 ```
 
+A port listed under `reserved` may stay unconnected until a later part of the cell uses it; it
+is kept in the netlist's port list and left out of the LEF.
+
 `python3 -m juro build placements/CELL.toml` writes the three views. A description with an
 unknown key, a pin on no net, a net with one pin, a route to a missing pin or between two nets, a
 parameter out of range, broken TOML or an unknown kit stops the build with the file, the key and
@@ -69,6 +72,7 @@ the reason, and any earlier views of that cell are deleted.
 | `mirror_array` | `unit` (npn13G2, sg13_lv_nmos, sg13_hv_pmos), `pattern`, `ratio`, `w`, `l`, `pitch` | CA, CB ... or DA, DB ... on Metal3, B or G on Metal1, E on Metal2 or S on Metal3, NW on Metal1 |
 | `rppd_array` | `w`, `l`, `series`, `parallel`, `taps`, `spacing` | P, N and T1 ... on Metal1, dummies DL and DR on Metal1 |
 | `cmim_array` | `w`, `l`, `rows`, `columns` | PLUS on TopMetal1, MINUS on Metal5 |
+| `mos_array` | `unit` (sg13_lv_nmos, sg13_hv_nmos, sg13_hv_pmos), `w`, `l`, `devices`, `pitch` | D and S on Metal3, G on Metal1, NW on Metal1 |
 | ring | `width`, `clearance` | the ring's net on Metal1 |
 
 Sizes are in um. Every primitive with devices also has the pin SUB, which is reached through the
@@ -85,3 +89,14 @@ perimeter (40 aF/um) figures. The values bench measures every array cell against
 
 `make check-rings` confirms that every cell with a ring has one closed ptap loop around all of
 its devices.
+
+## Cells and benches
+
+| configuration | cells | benches |
+|---|---|---|
+| `signoff/primitives.toml` | juro_npn_x4, juro_npn_x10, juro_mirror_npn_1x4, juro_mirror_hvp_1x1x1, juro_rppd_200, juro_rppd_300, juro_rppd_1k, juro_rppd_ladder, juro_cmim_100f, juro_cmim_200f | `benches/values.sp` |
+| `signoff/bias.toml` | juro_bias (schematic only for now) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, and the study bench `span.sp` |
+
+The post scripts `juro.post.values`, `juro.post.dc` (device stress and overhead) and
+`juro.post.hold` turn what the decks print into the specification's figures. The design notes
+are doc/primitives.rst, doc/bias.rst and doc/design_review.rst.
