@@ -67,12 +67,12 @@ Every npn13G2 whose collector would otherwise sit near VCC has an hv NMOS cascod
 on VCAS (QB in the core, QDO in the DAC), so no npn13G2 in the cell sees more than 1.19 V from
 collector to emitter. The cascode gates are not on VBB, because Q2's base current loads VBB, and
 a cascode gate there closed a positive loop through the PTAT core: a 70 µA load pulled VBB down
-by 370 mV in an earlier version.
+by 370 mV in an earlier version (span bench, typ).
 
 Operating point
 ---------------
 
-At the typical corner, 3.3 V and 27 °C (benches/bias/dc.sp run by hand with ``juro.spice.run``):
+At the typical corner, 3.3 V and 27 °C (a separate run of benches/bias/dc.sp through ``juro.spice.run``):
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +221,8 @@ To cancel that drift, I_REF must fall by about 15 % at −40 °C and rise by abo
 because of its 1/T shape and the rppd temperature coefficient, and so over-corrects at the hot
 end. The reference therefore adds a CTAT current, and I_PTAT makes 74 % of the sum at 27 °C
 (20.6 µA and 7.3 µA). The share was set by simulating the whole cell over the corners, not by a
-formula. The voltages across the two resistors (benches/bias/hold.sp at typ and 3.3 V, run by
-hand) are:
+formula. The voltages across the two resistors (benches/bias/hold.sp at typ and 3.3 V, a separate
+run through ``juro.spice.run``) are:
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ Current budget
 --------------
 
 Branch currents at typ, 3.3 V and 27 °C, from the node voltages across the cell's resistors
-(benches/bias/dc.sp run by hand; tests/test_bias.py checks the same decomposition against the
+(a separate run of benches/bias/dc.sp; tests/test_bias.py checks the same decomposition against the
 supply current):
 
 .. list-table::
@@ -360,8 +360,8 @@ out near 1.09 V at 27 °C, below the 1.2 V of the plan. The span run loads VBB a
 
 Q2's reverse base current at the bcs corner (0.07 to 0.22 mA in the design review's runs) thus
 raises VCE1 by up to about 0.15 V, which leaves VCE1 under the row's 1.4 V. Because QB1's
-collector also sits on VBB, Q1's current moves by about 0.4 % for every 15 mV on VBB (a run by
-hand of the dc bench with a current source on VBB). The unit
+collector also sits on VBB, Q1's current moves by about 0.4 % for every 15 mV on VBB (a separate
+run of the dc bench with a current source on VBB). The unit
 core's dc and hold benches will judge both effects with Q2 in place.
 
 Span of the trim DAC

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, against the requirements and the locked
+The plan had one review before any design work, against the requirements and the locked
 limits, with small ngspice decks on the kit's npn13G2 models and an ideal reference current. The
 table below carries each finding with its failing case, the fix and the test or run that now
 covers it. Where the part that covers a finding is not built yet, the row says so.
