@@ -12,6 +12,21 @@ class ParameterError(ValueError):
         self.reason = reason
 
 
+def check_size(name: str, value, least: float) -> None:
+    """A size in um on the 5 nm grid, at least the kit's minimum."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(name, f"{value!r} is not a size in um")
+    if value < least - 1e-9:
+        raise ParameterError(name, f"{value} um is below the kit's minimum {least} um")
+    if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
+        raise ParameterError(name, f"{value} um is off the 5 nm grid")
+
+
+def check_count(name: str, value, most: int) -> None:
+    if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= most:
+        raise ParameterError(name, f"{value!r} is out of range 1 to {most}")
+
+
 @dataclass
 class Device:
     name: str

@@ -48,3 +48,10 @@ def test_routed_pair_draws_route_and_via_stacks(tmp_path):
     netlist = (tmp_path / "spice" / "routed_pair.spice").read_text()
     assert "Xleft C B E GND juro_npn_e1_n1" in netlist
     assert "Xright C B E GND juro_npn_e1_n1" in netlist
+
+
+def test_reserved_port_stays_in_the_netlist_and_out_of_the_lef(tmp_path):
+    assert main(["build", str(CASES / "reserved_port_kept.toml"), "--out", str(tmp_path)]) == 0
+    netlist = (tmp_path / "spice" / "reserved_port_kept.spice").read_text()
+    assert ".subckt reserved_port_kept C B E GND SPARE" in netlist
+    assert "PIN SPARE" not in (tmp_path / "lef" / "reserved_port_kept.lef").read_text()

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from juro.cell import Cell, Device, ParameterError, Pin
+from juro.cell import Cell, Device, Pin, check_count, check_size
 from juro.kit import pcell_geometry, snap
 
 # MIM figures of the process specification
@@ -17,16 +17,10 @@ def unit_farad(w: float, l: float) -> float:
 
 def cmim_array(w: float = 7.0, l: float = 7.0, rows: int = 1, columns: int = 1) -> Cell:
     """cap_cmim units on a grid, top plates joined on TopMetal1 and bottom plates on Metal5."""
-    for name, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ParameterError(name, f"{value!r} is not a size in um")
-        if value < SIZE_MIN - 1e-9:
-            raise ParameterError(name, f"{value} um is below the kit's minimum {SIZE_MIN} um")
-        if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-            raise ParameterError(name, f"{value} um is off the 5 nm grid")
-    for name, value in (("rows", rows), ("columns", columns)):
-        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 16:
-            raise ParameterError(name, f"{value!r} is out of range 1 to 16")
+    check_size("w", w, SIZE_MIN)
+    check_size("l", l, SIZE_MIN)
+    check_count("rows", rows, 16)
+    check_count("columns", columns, 16)
 
     pcell = {"w": f"{w}u", "l": f"{l}u"}
     geometry = pcell_geometry("cmim", pcell)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from juro.cell import Cell, Device, ParameterError, Pin
+from juro.cell import Cell, Device, ParameterError, Pin, check_count
 from juro.kit import CONT_SIZE, VIA_SIZE, pcell_geometry, snap
 from juro.primitives.guard_ring import _contact_row
 from juro.primitives.npn_array import EMITTER_LENGTH, EMITTER_WIDTH
@@ -50,8 +50,7 @@ def mos_array(
     """Parallel MOS units in one row with common D, G and S, for switches, cascodes and sources."""
     if unit not in MOS:
         raise ParameterError("unit", f"'{unit}' is not one of {', '.join(MOS)}")
-    if isinstance(devices, bool) or not isinstance(devices, int) or not 1 <= devices <= 32:
-        raise ParameterError("devices", f"{devices!r} is out of range 1 to 32")
+    check_count("devices", devices, 32)
     w, l = _mos_size(unit, w, l)
     return _mos_row(unit, "A" * devices, "", w, l, pitch, dummies=False)
 

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from juro.cell import Cell, Device, ParameterError, Pin
+from juro.cell import Cell, Device, ParameterError, Pin, check_count
 from juro.kit import pcell_geometry, snap
 
 PINS = ("C", "B", "E", "SUB")
@@ -17,8 +17,7 @@ def npn_array(
     """Parallel npn13G2 devices in one row, C, B and E strapped on their own metal."""
     if not isinstance(emitters, int) or not 1 <= emitters <= 10:
         raise ParameterError("emitters", f"{emitters!r} is out of range 1 to 10")
-    if not isinstance(devices, int) or not 1 <= devices <= MAX_DEVICES:
-        raise ParameterError("devices", f"{devices!r} is out of range 1 to {MAX_DEVICES}")
+    check_count("devices", devices, MAX_DEVICES)
 
     pcell = {"Nx": emitters}
     geometry = pcell_geometry("npn13G2", pcell)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from juro.cell import Cell, Device, ParameterError, Pin
+from juro.cell import Cell, Device, ParameterError, Pin, check_count, check_size
 from juro.kit import pcell_geometry, snap
 
 # rppd figures of the process specification (sheet resistance, line width delta, metal-to-body)
@@ -25,16 +25,10 @@ def rppd_array(
     spacing: float = 1.0,
 ) -> Cell:
     """rppd segments in a row, joined in series by Metal1 links, a dummy segment at each side."""
-    for name, value, least in (("w", w, W_MIN), ("l", l, L_MIN)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ParameterError(name, f"{value!r} is not a size in um")
-        if value < least - 1e-9:
-            raise ParameterError(name, f"{value} um is below the kit's minimum {least} um")
-        if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-            raise ParameterError(name, f"{value} um is off the 5 nm grid")
-    for name, value in (("series", series), ("parallel", parallel)):
-        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 32:
-            raise ParameterError(name, f"{value!r} is out of range 1 to 32")
+    check_size("w", w, W_MIN)
+    check_size("l", l, L_MIN)
+    check_count("series", series, 32)
+    check_count("parallel", parallel, 32)
     if not isinstance(taps, bool):
         raise ParameterError("taps", f"{taps!r} is not true or false")
     if taps and series < 2:
