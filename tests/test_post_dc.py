@@ -7,9 +7,44 @@ from juro.spice import run as simulate
 from conftest import CASES
 
 DC = CASES / "dc"
-RAW = (DC / "dc_op.raw").read_text()
 LOG = (DC / "run.txt").read_text()
 CELLS = (DC / "cells.spice").read_text()
+
+# operating point of the hand-set case, written out as ngspice's ASCII raw file by raw_text()
+VECTORS = [
+    ("v(vcc)", "voltage", 3.3),
+    ("v(en)", "voltage", 1.2),
+    ("v(ref)", "voltage", 0.9),
+    ("v(out)", "voltage", 1.6),
+    ("v(q.xdut.xq1.qnpn13g2#collci)", "voltage", 3.299612),
+    ("v(n.xdut.xsw.x0.nsg13_lv_nmos#gp)", "voltage", 1.199999999965088),
+    ("i(ven)", "current", 0.00035),
+    ("i(vcc)", "current", -0.0008),
+    ("i(vout)", "current", -0.012),
+    ("v(xdut.mid)", "voltage", 0.5),
+    ("v(xdut.tail)", "voltage", 0.1),
+    ("v(xdut.xq1.t)", "voltage", 0.05892051017489144),
+]
+
+
+def raw_text(vectors: list) -> str:
+    """An ngspice ASCII raw file of one operating point, in the layout ngspice 45 writes (less its date lines)."""
+    lines = [
+        "Title: JURO dc: hand-set operating point of a small bias cell",
+        "Plotname: Operating Point",
+        "Flags: real",
+        f"No. Variables: {len(vectors)}",
+        "No. Points: 1",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(vectors)]
+    lines.append("Values:")
+    lines += [f"{' 0' if index == 0 else ''}\t{value:.15e}" for index, (_, _, value) in enumerate(vectors)]
+    return "\n".join(lines) + "\n"
+
+
+RAW = raw_text(VECTORS)
+GARBLED = RAW[:RAW.index("Values:") + 40]
 
 
 def with_voltages(text: str, voltages: dict) -> str:
@@ -77,8 +112,10 @@ def test_flatten_follows_ports_and_skips_other_elements():
     ]
 
 
-def test_raw_file_is_read_by_vector_name():
-    values = read_raw(DC / "dc_op.raw")
+def test_raw_file_is_read_by_vector_name(tmp_path):
+    path = tmp_path / "dc_op.raw"
+    path.write_text(RAW)
+    values = read_raw(path)
     assert values["v(xdut.mid)"] == 0.5
     assert values["i(vout)"] == -0.012
     assert len(values) == 12
@@ -191,7 +228,7 @@ def test_folder_comes_from_signoff_dir(tmp_path, capsys, monkeypatch):
         ({"dc_op_raw": None}, "dc_op.raw is missing"),
         ({"run_log": None}, "run.log is missing"),
         ({"run_sp": "deck\n.include ../cells.spice\n"}, "lies outside"),
-        ({"dc_op_raw": (DC / "garbled.raw").read_text()}, "not an ngspice ASCII raw file"),
+        ({"dc_op_raw": GARBLED}, "not an ngspice ASCII raw file"),
         ({"dc_op_raw": RAW.replace("1.600000000000000e+00", "1.6O0e+00")}, "unreadable value"),
         ({"dc_op_raw": RAW.replace("Flags: real", "Flags: complex")}, "no real operating point"),
         ({"dc_op_raw": RAW.replace("v(xdut.tail)", "v(xdut.tall)")}, "node xdut.tail has no voltage"),
