@@ -2,7 +2,7 @@ import klayout.db as db
 
 from juro import description as desc
 from juro.cell import Cell, Label, ParameterError, Pin, Placement
-from juro.kit import VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, METALS, snap
+from juro.kit import ROUTE_METALS, VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, METALS, snap
 from juro.primitives import PRIMITIVES
 from juro.primitives.guard_ring import guard_ring
 
@@ -83,6 +83,9 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
             raise fail(route.key, "a route must start at an instance's pin")
         if ends[0][0] != ends[1][0]:
             raise fail(route.key, f"joins net {ends[0][0]} to net {ends[1][0]}")
+        for _, pin in ends:
+            if pin.layer not in ROUTE_METALS:
+                raise fail(route.key, f"the compiler draws no via stack to a pin on {pin.layer}")
         _draw_route(top, route, ends[0][1], ends[1][1], ends[0][0])
 
     # PORTS

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from juro.kit import KitError, METALS, check_kit
+from juro.kit import KitError, ROUTE_METALS, check_kit
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]]*$")
@@ -164,8 +164,8 @@ def _route(table: dict, key: str, fail) -> Route:
             raise fail(f"{key}.{end}", f"'{pin}' is neither INSTANCE.PIN nor ring")
         ends.append(pin)
     layer = _text(table, "layer", f"{key}.layer", fail)
-    if layer not in METALS:
-        raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(METALS)}")
+    if layer not in ROUTE_METALS:
+        raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
     width = _number(table, "width", f"{key}.width", fail, None)
     points = table.get("waypoints", [])
     if not isinstance(points, list) or not all(

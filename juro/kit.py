@@ -27,7 +27,6 @@ LAYERS = {
     "HeatTrans": (51, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
-    "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "PolyRes": (128, 0),
     "Vmim": (129, 0),
@@ -35,7 +34,8 @@ LAYERS = {
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+ROUTE_METALS = METALS[:5]  # the via rules below hold up to Metal5; TopVia1 is larger
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 LABEL_DATATYPE = 25
 BOUNDARY = LAYERS["prBoundary"]
 
@@ -94,6 +94,7 @@ def snap(value: float) -> float:
 class PCellGeometry:
     bbox: object  # klayout.db.DBox
     pins: dict  # label text -> (layer name, DBox)
+    pin_boxes: dict  # layer name -> every pin shape on it, labelled or not
 
 
 def _key(params: dict) -> tuple:
@@ -123,14 +124,15 @@ def _pcell_geometry(name: str, key: tuple) -> PCellGeometry:
             if shape.is_text():
                 names[shape.text.string] = shape.text.position().to_dtype(layout.dbu)
     pins = {}
-    for metal in METALS:
-        number, _ = LAYERS[metal]
+    pin_boxes = {}
+    for layer in ("GatPoly",) + METALS:
+        number, _ = LAYERS[layer]
         index = layout.find_layer(number, 2)
         if index is None:
             continue
-        for shape in cell.each_shape(index):
-            box = shape.dbbox()
+        pin_boxes[layer] = tuple(shape.dbbox() for shape in cell.each_shape(index))
+        for box in pin_boxes[layer]:
             for label, point in names.items():
-                if label not in pins and box.contains(point):
-                    pins[label] = (metal, box)
-    return PCellGeometry(cell.dbbox(), pins)
+                if label not in pins and box.contains(point) and layer in METALS:
+                    pins[label] = (layer, box)
+    return PCellGeometry(cell.dbbox(), pins, pin_boxes)

@@ -6,7 +6,6 @@ from pathlib import Path
 
 from juro.kit import kit_root
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -27,12 +26,3 @@ def run(deck: Path, folder: Path) -> str:
     if result.returncode != 0 or re.search(r"^\s*Error\b|[Ee]rror on line|[Cc]ould not find", output, re.M):
         raise SimulationError(f"ngspice failed on {deck}; see {folder / 'run.log'}")
     return output
-
-
-def figures(text: str) -> dict[str, list[float]]:
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
-    return found

@@ -153,9 +153,9 @@ def _mos_row(
 ) -> Cell:
     pcell = {"w": f"{w}u", "l": f"{l}u", "ng": 1}
     geometry = pcell_geometry(MOS[unit]["pcell"], pcell)
-    strips = sorted(_metal1_pins(MOS[unit]["pcell"], pcell), key=lambda box: box.left)
+    strips = sorted(geometry.pin_boxes["Metal1"], key=lambda box: box.left)
     source, drain = strips[0], strips[-1]
-    gate = _gate(MOS[unit]["pcell"], pcell)
+    gate = geometry.pin_boxes["GatPoly"][0]
     activ_width = drain.right + 0.07
     pitch = _pitch(pitch, activ_width + 1.0)
     pmos = unit == "sg13_hv_pmos"
@@ -243,22 +243,3 @@ def _pitch(pitch, least: float) -> float:
     if isinstance(pitch, bool) or not isinstance(pitch, (int, float)) or pitch < least - 1e-6:
         raise ParameterError("pitch", f"{pitch!r} um is below the unit's width {least:.3f} um")
     return snap(pitch)
-
-
-def _metal1_pins(name: str, params: dict) -> list[db.DBox]:
-    return list(_pcell_boxes(name, params, (8, 2)))
-
-
-def _gate(name: str, params: dict) -> db.DBox:
-    return _pcell_boxes(name, params, (5, 2))[0]
-
-
-def _pcell_boxes(name: str, params: dict, layer: tuple) -> list[db.DBox]:
-    from juro.kit import pcell_library
-
-    pcell_library()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name, "SG13_dev", params)
-    index = layout.find_layer(*layer)
-    return [shape.dbbox() for shape in cell.each_shape(index)] if index is not None else []

@@ -38,7 +38,7 @@ def rppd_array(
 
     pcell = {"w": f"{w}u", "l": f"{l}u", "b": 0}
     geometry = pcell_geometry("rppd", pcell)
-    bottom, top = sorted(_end_pins("rppd", pcell), key=lambda box: box.bottom)
+    bottom, top = sorted(geometry.pin_boxes["Metal1"], key=lambda box: box.bottom)
     pitch = snap(w + spacing)
 
     nodes = ["P"] + [f"T{index}" if taps else f"n{index}" for index in range(1, series)] + ["N"]
@@ -78,9 +78,3 @@ def rppd_array(
     cell.boundary = geometry.bbox.dup()
     cell.boundary.right += (count + 1) * pitch
     return cell
-
-
-def _end_pins(name: str, params: dict) -> list[db.DBox]:
-    from juro.primitives.mirror_array import _metal1_pins
-
-    return _metal1_pins(name, params)
