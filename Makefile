@@ -2,12 +2,18 @@ PYTHON ?= python3
 DESCRIPTIONS := $(wildcard placements/*.toml)
 RING_CELLS := $(basename $(notdir $(shell grep -l '^\[ring\]' $(DESCRIPTIONS))))
 CONFIGS := signoff/primitives.toml signoff/bias.toml
+PACKAGES := juro klayout numpy scikit-rf pytest
 
-.PHONY: all build check-rings test signoff clean
+.PHONY: all setup build check-rings test signoff clean
 
 all: build
 
-build:
+# installs only what this Python lacks, so a second run does nothing
+setup:
+	@$(PYTHON) -c "import importlib.metadata as m; [m.version(p) for p in '$(PACKAGES)'.split()]" 2>/dev/null \
+		|| $(PYTHON) -m pip install -q -e ".[test]"
+
+build: setup
 	$(PYTHON) -m juro build $(DESCRIPTIONS)
 
 check-rings: build
@@ -16,7 +22,7 @@ check-rings: build
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-rings
 	$(MAKE) signoff

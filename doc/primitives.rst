@@ -119,6 +119,29 @@ Every generator draws the kit's SG13_dev PCells and adds its own straps:
 - cap_cmim units sit 1.2 µm apart, so that their Metal5 bottom plates touch. One TopMetal1 plate
   covers every top plate, and a Metal5 tab below the array carries the MINUS pin.
 
+Ring check
+----------
+
+``make check-rings`` reads the GDS of every cell with a ring and holds four rules:
+
+- the contacted ptap (Activ and pSD outside NWell) forms exactly one closed loop;
+- the Metal1 over that loop is closed too;
+- every device marker (emitter window, gate, PolyRes, MIM) lies inside the loop;
+- every point of the loop's ptap lies within 1.0 µm of a contact on the loop, so no stretch
+  of the ring runs more than 2.0 µm between contacts.
+
+The last rule exists because a ring with a side whose contacts are missing is still one closed
+loop of ptap and of Metal1, and the first three rules pass it. Such a side is tied to GND only
+through the diffusion, which has far more resistance than the Metal1 it should lean on, and the
+substrate along that side floats up with the collector-substrate current of the HBTs next to
+it. The kit's latch-up rule LU.d1 allows 6 µm of tie beyond a contact, which would let a whole
+short side go without contacts, so we hold a tighter figure. Our generator never needs more than
+0.38 µm (juro_mirror_hvp_1x1x1 and juro_rppd_ladder, measured on the built cells), and the
+shortest ring side we draw is 5.7 µm, so a side without contacts always fails while the rule
+leaves room for a ring drawn by other means. The distance is taken in a straight line, which
+equals the distance along the ring on every straight side. tests/test_ring.py holds a gap of
+2.01 µm (fails), 1.99 µm (passes) and a side with its contacts cut (fails).
+
 Limits of the library
 ---------------------
 

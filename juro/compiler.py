@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from juro import description as desc
-from juro.cell import Cell, Label, ParameterError, Pin, Placement
+from juro.cell import Cell, Label, ParameterError, Pin, Placement, device_outline
 from juro.kit import ROUTE_METALS, VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, METALS, snap
 from juro.primitives import PRIMITIVES
 from juro.primitives.guard_ring import guard_ring
@@ -36,6 +36,7 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
         placement = Placement(instance.name, child, trans, dict(instance.pins))
         top.placements.append(placement)
         placed[instance.name] = placement
+    _refuse_overlaps(description, top.placements)
 
     # SUBSTRATE AND RING
     substrate = _substrate_nets(top)
@@ -137,6 +138,28 @@ def _generate(description: desc.Description, instance: desc.Instance, stack: tup
         raise fail(f"{instance.key}.params.{error.key}", error.reason) from None
     except TypeError as error:
         raise fail(f"{instance.key}.params", str(error).split("() ", 1)[-1]) from None
+
+
+def _refuse_overlaps(description: desc.Description, placements: list[Placement]) -> None:
+    regions = []
+    for placement in placements:
+        region = db.Region()
+        for box in _device_boxes(placement.cell, placement.trans):
+            region.insert(box.to_itype(0.001))
+        regions.append(region.merged())
+    for index, (placement, region) in enumerate(zip(placements, regions)):
+        for other, other_region in zip(placements[:index], regions[:index]):
+            if not (region & other_region).is_empty():
+                raise description.error(
+                    f"instance.{placement.name}", f"its devices overlap those of instance {other.name}"
+                )
+
+
+def _device_boxes(cell: Cell, trans: db.DCplxTrans) -> list[db.DBox]:
+    boxes = [device_outline(device).transformed(trans) for device in cell.devices]
+    for placement in cell.placements:
+        boxes += _device_boxes(placement.cell, trans * placement.trans)
+    return boxes
 
 
 def _substrate_nets(top: Cell) -> set[str]:

@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -11,6 +12,7 @@ TOP_KEYS = {"cell", "kit", "ports", "reserved", "ring", "instance", "route"}
 RING_KEYS = {"net", "width", "clearance"}
 INSTANCE_KEYS = {"name", "primitive", "cell", "params", "at", "orientation", "pins"}
 ROUTE_KEYS = {"from", "to", "layer", "width", "waypoints"}
+REACH_UM = 10000.0  # no cell of ours nears 10 mm; the 32-bit database at 1 nm ends near 2.1 m
 
 
 class DescriptionError(Exception):
@@ -138,14 +140,22 @@ def _instance(table: dict, key: str, fail) -> Instance:
     cell = table.get("cell", "")
     if bool(primitive) == bool(cell) or not isinstance(primitive, str) or not isinstance(cell, str):
         raise fail(key, "give either a primitive or a cell")
+    if cell and not NAME.match(cell):
+        raise fail(f"{key}.cell", f"'{cell}' is not a cell name")
     params = table.get("params", {})
     if not isinstance(params, dict):
         raise fail(f"{key}.params", "must be a table")
     if cell and params:
         raise fail(f"{key}.params", "a placed cell takes no parameters")
     at = table.get("at", [0, 0])
-    if not (isinstance(at, list) and len(at) == 2 and all(isinstance(v, (int, float)) for v in at)):
+    if not _point(at):
         raise fail(f"{key}.at", "must be [x, y] in um")
+    _reach(at, f"{key}.at", fail)
+    for param, value in params.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise fail(f"{key}.params.{param}", f"{value!r} is not a finite number")
+        if isinstance(value, (int, float)) and not isinstance(value, bool) and abs(value) > REACH_UM:
+            raise fail(f"{key}.params.{param}", f"{value!r} is beyond the layout's reach of {REACH_UM:g} um")
     orientation = table.get("orientation", "R0")
     if orientation not in ORIENTATIONS:
         raise fail(f"{key}.orientation", f"'{orientation}' is not one of {', '.join(ORIENTATIONS)}")
@@ -163,15 +173,17 @@ def _route(table: dict, key: str, fail) -> Route:
         if pin != "ring" and pin.count(".") != 1:
             raise fail(f"{key}.{end}", f"'{pin}' is neither INSTANCE.PIN nor ring")
         ends.append(pin)
+    if ends[0] == ends[1]:
+        raise fail(key, f"runs from {ends[0]} to itself")
     layer = _text(table, "layer", f"{key}.layer", fail)
     if layer not in ROUTE_METALS:
         raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
     width = _number(table, "width", f"{key}.width", fail, None)
     points = table.get("waypoints", [])
-    if not isinstance(points, list) or not all(
-        isinstance(p, list) and len(p) == 2 and all(isinstance(v, (int, float)) for v in p) for p in points
-    ):
+    if not isinstance(points, list) or not all(_point(point) for point in points):
         raise fail(f"{key}.waypoints", "must be a list of [x, y] in um")
+    for point in points:
+        _reach(point, f"{key}.waypoints", fail)
     return Route(ends[0], ends[1], layer, width, [(float(x), float(y)) for x, y in points], key)
 
 
@@ -199,6 +211,23 @@ def _number(table: dict, name: str, key: str, fail, default) -> float:
     value = table.get(name, default)
     if value is None:
         raise fail(key, "missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise fail(key, f"{value!r} must be a positive number in um")
+    _reach([value], key, fail)
     return float(value)
+
+
+def _point(value) -> bool:
+    return (
+        isinstance(value, list)
+        and len(value) == 2
+        and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)
+    )
+
+
+def _reach(values, key: str, fail) -> None:
+    for value in values:
+        if not math.isfinite(value):
+            raise fail(key, f"{value!r} is not a finite number")
+        if abs(value) > REACH_UM:
+            raise fail(key, f"{value!r} is beyond the layout's reach of {REACH_UM:g} um")

@@ -4,6 +4,7 @@ from juro.cli import main
 from conftest import CASES
 
 BAD = sorted(path for path in CASES.glob("*.toml") if "# expect: ok" not in path.read_text())
+GOOD = sorted(path for path in CASES.glob("*.toml") if "# expect: ok" in path.read_text())
 
 
 def expected(path):
@@ -25,7 +26,14 @@ def test_bad_description_stops_the_build(path, tmp_path, capsys):
     message = capsys.readouterr().err
     assert f"{path}: {key}: " in message or (not key and f"{path}: " in message)
     assert reason in message
+    assert "Traceback" not in message
     assert not any(tmp_path.rglob(f"{path.stem}.*")), "a view was left for a cell that failed"
+
+
+@pytest.mark.parametrize("path", GOOD, ids=[path.stem for path in GOOD])
+def test_good_description_builds(path, tmp_path):
+    assert main(["build", str(path), "--out", str(tmp_path)]) == 0
+    assert {view.suffix for view in tmp_path.rglob(f"{path.stem}.*")} == {".spice", ".gds", ".lef"}
 
 
 def test_every_case_states_what_it_expects():

@@ -94,3 +94,36 @@ def test_garbled_and_missing_files_fail(tmp_path, capsys):
     assert "cannot read the GDS" in check_file(tmp_path / "absent.gds")[0]
     assert main([str(garbled)]) == 1
     assert "cannot read" in capsys.readouterr().out
+
+
+def retie_top_side(layout, gap):
+    """Replace the contacts of the ring's top side by a row whose widest gap is gap um."""
+    outer = ring_box(layout)
+    band = db.Box(outer.left, outer.top - 600, outer.right, outer.top)
+    cut(layout, [(6, 0)], band)
+    contacts = layout.cell(CELL).shapes(layout.layer(6, 0))
+    bottom = band.bottom + 220
+    x = band.left + 220
+    while x + 160 <= band.right - 220:
+        contacts.insert(db.Box(x, bottom, x + 160, bottom + 160))
+        x += 160 + round(gap * 1000)
+    contacts.insert(db.Box(band.right - 380, bottom, band.right - 220, bottom + 160))
+
+
+def test_contacts_cut_from_one_side_fail(layout, tmp_path):
+    outer = ring_box(layout)
+    cut(layout, [(6, 0)], db.Box(outer.left, outer.top - 600, outer.right, outer.top))
+    problems = check_file(write(layout, tmp_path))
+    assert len(problems) == 1
+    assert problems[0].startswith(f"{CELL}: ring untied: ptap more than 1.0 um from a contact")
+
+
+def test_gap_just_past_the_reach_fails(layout, tmp_path):
+    retie_top_side(layout, 2.01)
+    problems = check_file(write(layout, tmp_path))
+    assert len(problems) == 1 and "ring untied" in problems[0]
+
+
+def test_gap_just_inside_the_reach_passes(layout, tmp_path):
+    retie_top_side(layout, 1.99)
+    assert check_file(write(layout, tmp_path)) == []

@@ -6,6 +6,8 @@ import klayout.db as db
 
 from juro.kit import LAYERS
 
+CONTACT_REACH_UM = 1.0  # every point of the ring's ptap lies this near a contact on it
+
 # shapes that mark a device, each tested on its own
 DEVICE_MARKERS = {
     "npn13G2": ("EmWind",),
@@ -40,8 +42,18 @@ def check_cell(layout: db.Layout, cell_name: str) -> list[str]:
     metal = region("Metal1") & ring
     if not any(polygon.holes() == 1 for polygon in metal.each()):
         problems.append(f"{cell_name}: ring open: the Metal1 over the ptap ring has a gap")
-    if (region("Cont") & ring).count() < 4:
+    contacts = region("Cont") & ring
+    if contacts.count() < 4:
         problems.append(f"{cell_name}: ring open: fewer than four contacts on the ring")
+    reach = round(CONTACT_REACH_UM / layout.dbu)
+    untied = ring - contacts.sized(reach)
+    if not untied.is_empty():
+        worst = max(untied.each(), key=lambda polygon: polygon.bbox().area())
+        centre = worst.bbox().center().to_dtype(layout.dbu)
+        problems.append(
+            f"{cell_name}: ring untied: ptap more than {CONTACT_REACH_UM} um from a contact "
+            f"at ({centre.x:.3f}, {centre.y:.3f})"
+        )
 
     inside = db.Region(db.Polygon(list(rings[0].each_point_hull())))
     for kind, layers in DEVICE_MARKERS.items():

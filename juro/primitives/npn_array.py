@@ -15,8 +15,7 @@ def npn_array(
     pitch: float | None = None,
 ) -> Cell:
     """Parallel npn13G2 devices in one row, C, B and E strapped on their own metal."""
-    if not isinstance(emitters, int) or not 1 <= emitters <= 10:
-        raise ParameterError("emitters", f"{emitters!r} is out of range 1 to 10")
+    check_count("emitters", emitters, 10)
     check_count("devices", devices, MAX_DEVICES)
 
     pcell = {"Nx": emitters}

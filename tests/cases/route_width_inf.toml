@@ -1,0 +1,26 @@
+# expect: route[0].width | inf is not a finite number
+cell = "route_width_inf"
+kit = "ihp-sg13g2"
+ports = ["C", "B", "E", "GND"]
+
+[ring]
+net = "GND"
+
+[[instance]]
+name = "left"
+primitive = "npn_array"
+params = { emitters = 1 }
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }
+
+[[instance]]
+name = "right"
+primitive = "npn_array"
+params = { emitters = 1 }
+at = [10, 0]
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }
+
+[[route]]
+from = "left.E"
+to = "right.E"
+layer = "Metal3"
+width = inf

@@ -11,9 +11,11 @@ common-base npn13G2 pair with its base bypass, input network and a trimmed three
     make         # builds every cell into build/spice, build/gds and build/lef
     make test    # unit tests, the ring check and sign-off of every configuration
 
-The project needs Python 3.11 with the package installed (`pip install -e ".[test]"`), ngspice,
-the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the `signoff` command, which judges every
-cell against the locked specification in `signoff/*.limits.toml`. A configuration is signed off
+Both commands install the package with its test extras (`pip install -e ".[test]"`) into the
+Python that runs them (`PYTHON`, default `python3`) when any of juro, klayout, numpy, scikit-rf or
+pytest is missing there, and do nothing more when all are present. The machine must provide
+Python 3.11, ngspice, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the `signoff`
+command, which judges every cell against the locked specification in `signoff/*.limits.toml`. A configuration is signed off
 only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 every failure is still listed in `signoff/pending`, which CI prints after each run.
 
@@ -59,10 +61,15 @@ width = 0.5
 A port listed under `reserved` may stay unconnected until a later part of the cell uses it; it
 is kept in the netlist's port list and left out of the LEF.
 
-`python3 -m juro build placements/CELL.toml` writes the three views. A description with an
-unknown key, a pin on no net, a net with one pin, a route to a missing pin or between two nets, a
-parameter out of range, broken TOML or an unknown kit stops the build with the file, the key and
-the reason, and any earlier views of that cell are deleted.
+`python3 -m juro build placements/CELL.toml` writes the three views. The build stops with the
+file, the key and the reason, and deletes any earlier views of that cell, for:
+
+- broken TOML, an unknown key or an unknown kit;
+- a pin on no net, a net with one pin, a route to a missing pin, between two nets or from a pin
+  to itself;
+- a parameter out of range, a boolean where a count is expected, or a number that is not finite;
+- a position, waypoint, width or size beyond 10,000 µm from the origin;
+- a placed cell named with a path, or two instances whose devices overlap.
 
 ## Primitives
 
@@ -88,7 +95,8 @@ metal-to-body resistance (35 ohm um), and the capacitance from its MIM area (1.5
 perimeter (40 aF/um) figures. The values bench measures every array cell against that value.
 
 `make check-rings` confirms that every cell with a ring has one closed ptap loop around all of
-its devices.
+its devices, with a contact within 1 µm of every point of the loop (doc/primitives.rst gives the
+reason).
 
 ## Cells and benches
 
