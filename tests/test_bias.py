@@ -8,8 +8,8 @@ from conftest import ROOT
 
 # resistors of juro_bias as its description draws them, at the typical corner
 R_PTAT = 4 * segment_ohm(2.0, 4.935)
-R_CTAT = 4 * segment_ohm(1.0, 31.85)
-R_DAC = 4 * segment_ohm(2.0, 12.655)
+R_CTAT = 4 * segment_ohm(1.0, 35.0)
+R_DAC = 4 * segment_ohm(2.0, 20.15)
 R_1K = segment_ohm(2.0, 7.445)
 
 
@@ -27,9 +27,9 @@ def branches(values: dict) -> dict[str, float]:
     dac = values["v(xdut.deo)"] / R_DAC
     reference = (values["v(xdut.no)"] - values["v(xdut.na)"]) / R_1K
     return {
-        "ptat core, DAC input, cascode bias and start-up kill": 6 * ptat,
-        "VBB generator": 10 * ptat,
-        "ctat branch and its copy": 2 * ctat,
+        "ptat core, DAC input, cascode bias, start-up kill, CTAT stack, error device": 8 * ptat,
+        "VBB regulator source": 12 * ptat,
+        "ctat branch and its half copy": 1.5 * ctat,
         "DAC output": dac,
         "reference into node A": reference,
     }
@@ -38,13 +38,13 @@ def branches(values: dict) -> dict[str, float]:
 def test_overhead_matches_the_sum_of_its_branches(dc):
     printed, values = dc
     figure, currents = overhead_pct(printed)
-    core = values["i(vic)"]
+    core = values["i(vic2)"]
     hand = 100 * sum(branches(values).values()) / core
     assert figure == pytest.approx(hand, rel=0.03)
     assert currents["supply_ma__vdd12"] == pytest.approx(0, abs=1e-6)
 
 
-def test_node_a_gets_five_times_the_dac_output(dc):
+def test_node_a_gets_ten_times_the_dac_output(dc):
     _, values = dc
     found = branches(values)
-    assert found["reference into node A"] == pytest.approx(5 * found["DAC output"], rel=0.03)
+    assert found["reference into node A"] == pytest.approx(10 * found["DAC output"], rel=0.03)

@@ -1,4 +1,4 @@
-JURO bias hold: collector current of a ten-emitter Q1 at VCE 1.2 V over temperature, juro_bias at a fixed code
+JURO bias hold: collector current of Q1 under Q2 over temperature, juro_bias at a fixed code
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
@@ -12,9 +12,12 @@ vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
 xdut vcc 0 vdd12 0 0 0 0 0 0 vbb base juro_bias
 
-* CORE DEVICE
-vq1 vq1 0 1.2
-vic vq1 c1 0
+* CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
+vcore vcore 0 {vdd}
+vic2 vcore c2 0
+xq2 c2 b2 e2 0 npn13G2 Nx=10
+xrbb vbb b2 0 rppd w=2u l=1.275u b=0
+vic e2 c1 0
 xq1 c1 base 0 0 npn13G2 Nx=10
 
 .control

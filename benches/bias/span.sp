@@ -1,7 +1,8 @@
 JURO bias span: the reference current that the trim DAC must reach at this corner and supply
-* juro_bias runs at its centre segment beside a copy of its loop fed by an ideal reference current.
-* The ratio of the ideal currents that give the target and the centre collector currents is the
-* factor by which the DAC must move I_REF here, for the target of 14 mA.
+* juro_bias runs at its centre segment and drives the core pair. Beside it, a copy of the loop is
+* fed by an ideal reference current, with QB1's collector on a copy of the cell's VBB and the copy
+* of Q1 held at the VCE of the real one. The ratio of the ideal currents that give the target and the centre
+* collector currents is the factor by which the DAC must move I_REF here.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
@@ -9,27 +10,49 @@ JURO bias span: the reference current that the trim DAC must reach at this corne
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../build/spice/juro_bias.spice
-.param vdd=3.3 iref=300u
+.param vdd=3.3 iref=400u
+.csparam target=17m
+.param top=1.70
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
 xdut vcc 0 vdd12 0 0 0 0 0 0 vbb base juro_bias
-vq1 vq1 0 1.2
-vic vq1 c1 0
+
+* CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
+vcore vcore 0 {vdd}
+vic2 vcore c2 0
+xq2 c2 b2 e2 0 npn13G2 Nx=10
+xrbb vbb b2 0 rppd w=2u l=1.275u b=0
+vic e2 c1 0
 xq1 c1 base 0 0 npn13G2 Nx=10
 
-* LOOP WITH AN IDEAL REFERENCE, collector of QB1 on the cell's VBB
+* LOOP WITH AN IDEAL REFERENCE
 iref vcc nref {iref}
 vref nref na 0
 xqb2 na na nm 0 npn13G2 Nx=1
 xqb3 nm nm 0 0 npn13G2 Nx=1
-xqb1 vbb na ne 0 npn13G2 Nx=1
-xrb ne lbase 0 rppd w=2u l=2.045u b=0 m=1
-vlq1 vlq1 0 1.2
+* QB1's collector sits on a copy of VBB, so that the copy's base current leaves the cell's VBB alone
+evbb vbbcopy 0 vbb 0 1
+xqb1 vbbcopy na ne 0 npn13G2 Nx=1
+xrb ne lbase 0 rppd w=2u l=2.045u b=0
+elq1 vlq1 0 c1 0 1
 vlic vlq1 lc1 0
 xlq1 lc1 lbase 0 0 npn13G2 Nx=10
 
-* LOAD ON VBB, standing in for Q2's base current
+* TOP OF THE SPAN: a second copy fed with top times the cell's own reference current, which is
+* read across a copy of the cell's 1 kOhm, so that the copy follows the reference over temperature
+bsense ns 0 v = top * (v(xdut.no) - v(xdut.na))
+xr1ks ns nsr 0 rppd w=2u l=7.445u b=0
+vsense nsr 0 0
+ftop vcc tna vsense 1
+xtqb2 tna tna tnm 0 npn13G2 Nx=1
+xtqb3 tnm tnm 0 0 npn13G2 Nx=1
+xtqb1 vbbcopy tna tne 0 npn13G2 Nx=1
+xtrb tne tbase 0 rppd w=2u l=2.045u b=0
+vtic vlq1 tc1 0
+xtq1 tc1 tbase 0 0 npn13G2 Nx=10
+
+* LOAD ON VBB: Q2's base current drawn or pushed in beyond what the core pair already does
 iload vbb 0 0
 
 .control
@@ -37,29 +60,26 @@ option temp=27
 op
 let ic = i(vic)
 let centre_ma = 1e3 * ic
+let vce1 = v(c1)
 echo "centre_ic_ma = $&centre_ma"
+echo "vce1_v = $&vce1"
 
-dc iref 50u 1000u 5u
+dc iref 100u 1600u 5u
 let ic_loop = i(vlic)
 let iref_loop = i(vref)
 let exponent = deriv(ln(ic_loop)) / deriv(ln(iref_loop))
 meas dc iref_centre find iref_loop when ic_loop=op1.ic
-meas dc iref_target find iref_loop when ic_loop=14m
+meas dc iref_target find iref_loop when ic_loop=target
 meas dc exponent_centre find exponent when ic_loop=op1.ic
-meas dc ic_150 find ic_loop at=150u
-meas dc ic_200 find ic_loop at=200u
-meas dc ic_300 find ic_loop at=300u
-meas dc ic_400 find ic_loop at=400u
-meas dc ic_500 find ic_loop at=500u
-meas dc exponent_200 find exponent at=200u
-meas dc exponent_500 find exponent at=500u
+meas dc exponent_target find exponent when ic_loop=target
 let span = iref_target / iref_centre
 let ua = 1e6 * iref_centre
 echo "loop_iref_centre_ua = $&ua"
 echo "loop_exponent = $&exponent_centre"
+echo "loop_exponent_target = $&exponent_target"
 echo "span_ratio = $&span"
 
-* drift of the ideal loop at the centre current; the ops land in plots op2 to op4
+* drift of the swept copy at the centre current at the centre current; the ops land in plots op2 to op4
 alter iref = iref_centre
 option temp=-40
 op
@@ -75,16 +95,30 @@ let hot = 100 * (op3.ic_loop / op4.ic_loop - 1)
 echo "loop_drift_m40_pct = $&cold"
 echo "loop_drift_125_pct = $&hot"
 
-* VBB under a forward base current of 70 uA and a reverse one of 220 uA, plots op5 and op6
-alter iload = 70u
+* VBB with 50 uA more drawn and 400 uA more pushed in, plots op5 and op6
+alter iload = 50u
 op
 let vbb_load = v(vbb)
-alter iload = -220u
+alter iload = -400u
 op
 let vbb_load = v(vbb)
 let forward_mv = 1e3 * (op5.vbb_load - op4.v(vbb))
 let reverse_mv = 1e3 * (op6.vbb_load - op4.v(vbb))
 echo "vbb_shift_forward_mv = $&forward_mv"
 echo "vbb_shift_reverse_mv = $&reverse_mv"
+
+* the top of the span at 27 C and at both ends of the temperature range, plots op7 to op9
+alter iload = 0
+op
+let ic_top = 1e3 * i(vtic)
+option temp=-40
+op
+let ic_top = 1e3 * i(vtic)
+option temp=125
+op
+let ic_top = 1e3 * i(vtic)
+echo "ic_top_ma__t_27 = $&op7.ic_top"
+echo "ic_top_ma__t_m40 = $&op8.ic_top"
+echo "ic_top_ma__t_125 = $&op9.ic_top"
 .endc
 .end

@@ -1,0 +1,102 @@
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from juro.rf import figures, read_sp
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+from study import corners, network  # noqa: E402
+
+DECK = HERE / "sp_bias.sp"
+CELL = ROOT / "build" / "spice" / "juro_bias.spice"
+DAC = re.compile(r"^(Xrdac DEO GND) .*$", re.M)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+SUPPLIES = (2.97, 3.3, 3.63)
+JOBS_MOST = 6
+
+
+def deck(corner: dict, vdd: float, target: str) -> str:
+    text = DECK.read_text()
+    process = corner["process"]
+    for old, new in {
+        ".lib cornerHBT.lib hbt_typ": f".lib cornerHBT.lib hbt_{corner['hbt']}",
+        ".lib cornerMOShv.lib mos_tt": f".lib cornerMOShv.lib mos_{process}",
+        ".lib cornerMOSlv.lib mos_tt": f".lib cornerMOSlv.lib mos_{process}",
+        ".lib cornerRES.lib res_typ": f".lib cornerRES.lib res_{corner['res']}",
+        ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{corner['cap']}",
+        ".param vdd=3.3 ": f".param vdd={vdd} ",
+        ".csparam target=18m": f".csparam target={target}",
+        ".csparam corner_temp=27": f".csparam corner_temp={corner['temp']}",
+    }.items():
+        if old not in text:
+            raise ValueError(f"{DECK.name} has no line '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
+def trimmable(cell: str) -> str:
+    """The cell with its centre DAC segment replaced by one rppd whose length the deck searches."""
+    text, count = DAC.subn(r"\1 GND rppd w=2.0u l={ldac*1e-6} b=0 m=1", cell)
+    if count != 1:
+        raise ValueError(f"{CELL.name} holds {count} DAC resistors Xrdac, not one")
+    return text
+
+
+def one(folder: Path, text: str, stabiliser: str) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sp.sp").write_text(text)
+    (folder / "bias_trim.spice").write_text(trimmable(CELL.read_text()))
+    (folder / "network.sp").write_text(network(stabiliser))
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "sp.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"{folder}: ngspice ended with {result.returncode}")
+    found = {name: float(number) for name, number in FIGURE.findall((folder / "run.log").read_text())}
+    for name in ("ic27_ma", "ic_ma", "vce1_v", "dt2_k"):
+        if name not in found:
+            raise RuntimeError(f"{folder}: no {name} in run.log")
+    found.update(figures(*read_sp(folder / "sp.raw")))
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Core sp bench fed by juro_bias, trimmed to each target at 27 C.")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("network")
+    parser.add_argument("--targets", default="14m 16m 18m 20m")
+    parser.add_argument("--corners", default="typ,slow,fast,hbt_fast_res_slow,hbt_slow_res_fast")
+    options = parser.parse_args(argv)
+
+    known = corners()
+    cases = [(target, name, vdd) for target in options.targets.split() for name in options.corners.split(",") for vdd in SUPPLIES]
+
+    def run(case):
+        target, name, vdd = case
+        folder = options.out / f"{target}_{name}_{vdd}"
+        row = {"target": target, "corner": name, "vdd": vdd}
+        row.update(one(folder, deck(known[name], vdd, target), options.network))
+        return row
+
+    with ThreadPoolExecutor(JOBS_MOST) as pool:
+        rows = list(pool.map(run, cases))
+    options.out.mkdir(parents=True, exist_ok=True)
+    with open(options.out / "results.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(dict.fromkeys(key for row in rows for key in row)))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"{len(rows)} rows in {options.out / 'results.csv'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
