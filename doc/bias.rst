@@ -4,9 +4,8 @@ Bias cell
 juro_bias sets the collector current of the core's common-emitter device Q1 and holds it over
 corners, supply and temperature. It also makes VBB, the base voltage of the common-base device
 Q2. This note covers the three-HBT loop, the reference with its start-up, the VBB regulator, the
-reference path into node A and the choice of the core current. The trim DAC is still held by a
-fixed rppd segment of its centre value, and the ports TRIM[5:0] and VDD12 are reserved for it.
-The cell is judged on the schematic for now (``layout = ""`` in signoff/bias.toml).
+reference path into node A, the choice of the core current and the 6-bit trim DAC. The cell is
+judged on the schematic for now (``layout = ""`` in signoff/bias.toml).
 
 Every bench of the bias configuration drives the stacked core pair, as the unit core will: Q1
 and Q2 are kit npn13G2 devices with ten emitters, Q2's base is fed from VBB through RBB = 200 Ω
@@ -17,13 +16,19 @@ VCE1 (``vce1_v``).
 The figures below come from these runs, all on the schematic and on the commit that adds this
 note:
 
-- the sign-off run, ``signoff run signoff/bias.toml`` (benches dc, hold and startup, five corners,
-  2.97, 3.3 and 3.63 V), called *the sign-off run*;
+- the sign-off run, ``signoff run signoff/bias.toml`` (benches dc, hold, startup and trim at five
+  corners and 2.97, 3.3 and 3.63 V, trim and mirror in 30 fixed-seed mismatch samples at typ, and
+  the faults), called *the sign-off run*;
 - the span run, ``signoff sim signoff/bias.toml span --schematic --at vdd=2.97,3.3,3.63``;
 - the VBB run, ``signoff sim signoff/bias.toml vbb --schematic --at vdd=2.97,3.63``;
-- the core study, ``python3 benches/core/bias_study.py OUT fb=6k:300f+rret=22 --targets "14m 16m
-  17m 18m 20m"``, which feeds the core of benches/core/sp_bias.sp from juro_bias and trims the
-  DAC segment to each target at 27 °C before the S-parameter run at the corner's temperature.
+- the core study, ``python3 benches/core/bias_study.py OUT fb=6k:300f+rret=22 --targets 17m``,
+  which feeds the core of benches/core/sp_bias.sp from juro_bias, trims it with the cell's own
+  DAC and search at 27 °C and runs the S-parameters at the corner's temperature.
+
+The choice of the target and the sizing of the DAC came first, on commit be979c2, where the DAC
+was still one rppd segment. Its tables below (the candidate targets and the span) name that
+commit: the core study then replaced the segment by one rppd whose length it searched, and the
+span run held the cell at that segment.
 
 Core current
 ------------
@@ -36,13 +41,13 @@ The two limits pull in opposite directions. The slow corner at 2.97 V needs 1.65
 centre I_REF to reach the target, while at the same code the fast corner carries about twice the
 slow corner's current (span run, table below). With the top of the DAC at 1.70 times the centre
 I_REF, which leaves 3 % for steps and mismatch above the slow corner's need, Q1 reaches 34.0 mA at
-the fast corner, 3.63 V and 125 °C. Scaled to a target of 18 mA, the same top gives about 36 mA. A higher target needs
-a clamp on the top codes that depends on the HBT corner, and none was found.
+the fast corner, 3.63 V and 125 °C. Scaled to a target of 18 mA, the same top gives about 36 mA. A
+higher target needs a clamp on the top codes that depends on the HBT corner, and none was found.
 
-The core study gives the RF rows at each candidate target, with the stabilising network of the
-unit core's RF study (6 kΩ with 300 fF from RFOUT to Q1's base, and 22 Ω across the 3 pH return)
-and the cell's own VBB. K and mu are the minimum from 1 to 300 GHz at the fast HBT corners, Gmax
-is MAG or MSG at 160 GHz at the slow HBT corners (hsrf is hbt_slow_res_fast, hfrs is
+The core study on commit be979c2 gives the RF rows at each candidate target, with the stabilising
+network of the unit core's RF study (6 kΩ with 300 fF from RFOUT to Q1's base, and 22 Ω across the
+3 pH return) and the cell's own VBB. K and mu are the minimum from 1 to 300 GHz at the fast HBT
+corners, Gmax is MAG or MSG at 160 GHz at the slow HBT corners (hsrf is hbt_slow_res_fast, hfrs is
 hbt_fast_res_slow), and dT2 is Q2's temperature rise at slow, 3.63 V:
 
 .. list-table::
@@ -99,10 +104,13 @@ hbt_fast_res_slow), and dT2 is Q2's temperature rise at slow, 3.63 V:
 
 K and mu hold above 1.001 at every candidate. Gmax is lowest at hbt_slow_res_fast and 3.63 V, where
 Q2 runs hottest. At 17 mA it is 8.01 dB, 0.01 dB above the row on the schematic, so the row has no
-margin left for extraction. 20 mA would buy 0.12 dB, and it is also the most that the reference
-path delivers with its mirror in saturation (0.12 V above the knee at slow, 2.97 V and 125 °C).
-The ideal-bias study of the network (benches/core/study.py) found that Gmax at the slow corners
-needs VCE1 of about 1.35 V at 125 °C and 3.63 V, which sets the level of VBB below.
+margin left for extraction. With the DAC in place and the cell trimmed by its own code, the core
+study on this commit gives at 17 mA: Gmax at least 8.00 dB (hbt_slow_res_fast, 3.63 V), K at least
+1.041 (hbt_fast_res_slow, 2.97 V) and mu at least 1.008, isolation at 160 GHz at least 36.7 dB, and
+Q2 at most 58 K above ambient. 20 mA would buy 0.12 dB, and it is also the most that the reference
+path delivers with its mirror in saturation (0.12 V above the knee at slow, 2.97 V and 125 °C). The
+ideal-bias study of the network (benches/core/study.py) found that Gmax at the slow corners needs
+VCE1 of about 1.35 V at 125 °C and 3.63 V, which sets the level of VBB below.
 
 Circuit
 -------
@@ -144,12 +152,13 @@ stays near 2.4 % of I_C.
        µm units, well on VBB) driven from QM's collector; 1 pF on that collector
      - VBB = (VBE(QM) + I_PTAT R_E)(1 + R2 / R1), 2.19 V at typ; sources Q1's and Q2's base
        currents and sinks Q2's reverse base current
-   * - DAC (centre segment)
-     - QDI with 15 kΩ and QDO (3 emitters) with R_DAC = 10.6 kΩ, hv NMOS cascode mnd
-     - I_DAC = 39 µA; the next part replaces R_DAC with switched rppd segments
+   * - trim DAC
+     - QDI with 9.4 kΩ, QDO (4 emitters) over seven parallel rppd legs to ground, six of them
+       switched by sg13_lv_nmos units on TRIM[5:0], hv NMOS cascode mnd
+     - I_DAC = 104 µA at code 23 (typ); see Trim DAC below
    * - mirror into node A
-     - hv PMOS pna, pattern BBBBBABBBBBBBBBBABBBBB of 40/0.5 µm units (1:10), then the 1 kΩ
-     - I_REF = 10 × I_DAC, 404 µA
+     - hv PMOS pna, pattern BBABBBBABBBBABBBBABBBBABB of 40/0.5 µm units (1:4), then the 1 kΩ
+     - I_REF = 4 × I_DAC
    * - loop
      - QB1, QB2, QB3, RB, the 200 fF cap_cmim at node A
      - drives Q1
@@ -170,40 +179,42 @@ collector drives the gate of the PMOS follower mps, which sinks whatever the sou
 the load does not take. A current pushed into VBB turns mps on harder, and a current drawn out of
 it is taken from mps's share, up to the 247 µA (at 27 °C, PTAT) of the source.
 
-From the VBB run, with the core pair, CBB and its 3 pH return on VBB:
+From the VBB run, at the trimmed code, with the core pair, CBB and its 3 pH return on VBB:
 
 .. list-table::
    :header-rows: 1
 
    * - quantity
-     - worst over corners at 2.97 and 3.63 V
+     - over corners at 2.97 and 3.63 V
    * - impedance at 1 kHz
-     - 0.54 to 5.3 Ω (hbt_slow_res_fast, 2.97 V)
+     - 0.55 to 9.3 Ω (slow, 2.97 V)
    * - highest impedance, near 30 to 50 MHz
-     - 450 to 1064 Ω (slow, 2.97 V), the follower's own 1/gm above the loop's bandwidth
+     - 454 to 1701 Ω (slow, 2.97 V), the follower's own 1/gm above the loop's bandwidth
    * - shift for 100 µA pushed in, 390 ns after the edge
-     - at most 0.51 mV
+     - at most 0.69 mV
    * - spike at the 1 ns edge
-     - at most 88 mV, recovering without ringing
+     - at most 123 mV, then a recovery without ringing
 
-The span run adds 50 µA drawn and 400 µA pushed in on top of the core pair: VBB moves by −0.23 mV
-and +0.76 mV at worst (hbt_slow_res_fast, 2.97 V). The 1 pF on QM's collector sets the loop's
-dominant pole. In a study run of the regulator without it, the impedance peaked at 6.6 kΩ near
-130 MHz, a sign of little phase margin. In the sign-off run Q2's base current ranges from 77 µA
-drawn (hbt_slow_res_fast, 2.97 V) to 128 µA pushed in (slow, 3.63 V) at the centre segment.
+The impedance is highest at the slow corner and 2.97 V, where the core's base currents take most
+of the source's current and leave mps the least. The span run, at code 32, adds 50 µA drawn and
+400 µA pushed in on top of the core pair: VBB moves by at most −0.26 mV and +0.8 mV. The 1 pF on
+QM's collector sets the loop's dominant pole. In a study run of the regulator without it, the
+impedance peaked at 6.6 kΩ near 130 MHz, a sign of little phase margin. In the sign-off run Q2's
+base current ranges from 115 µA drawn (slow, 2.97 V) to 114 µA pushed in (slow, 3.63 V) at the
+trimmed code.
 
-VCE1 in the sign-off run lies between 1.287 V (fast, 2.97 V) and 1.359 V (slow, 3.63 V). In the
-core study at 17 mA it lies between 1.276 and 1.346 V, at the corner's own temperature.
+VCE1 in the sign-off run lies between 1.276 V (slow, 2.97 V) and 1.347 V (hbt_slow_res_fast,
+3.63 V), at the trimmed code and the corner's own temperature.
 
 Reference path
 --------------
 
 At 17 mA the slow corner needs I_REF of about 0.71 mA, and node A sits near 1.7 V, so the 1 kΩ
 takes the mirror's output to about 2.4 V at 2.97 V. The mirror into node A is therefore a wide,
-short hv PMOS (20 output units of 40/0.5 µm) with a ratio of 1:10, which also halves the DAC
-output's share of the overhead. In a separate run of benches/core/sp_bias.sp at slow and 2.97 V,
-trimmed to 17 mA at 27 °C and then run at each temperature, the output units of pna sit well in
-saturation:
+short hv PMOS with 20 output units of 40/0.5 µm. On commit be979c2 it had a ratio of 1:10; the
+DAC of this commit runs it at 1:4 with the same output units (see Trim DAC). In a separate run of
+benches/core/sp_bias.sp on commit be979c2, at slow and 2.97 V, trimmed to 17 mA at 27 °C and then
+run at each temperature, the output units of pna sit well in saturation:
 
 .. list-table::
    :header-rows: 1
@@ -221,24 +232,26 @@ saturation:
      - 0.589 V
      - 0.392 V
 
-In the same run at −40 °C every other hv MOS device of the cell that carries a mirrored or
-cascoded current has at least 0.42 V between VDS and VDSAT (mpv 0.42 V, the cascodes 0.72 V and
-more). The exceptions are meant to be out of saturation: the start-up's kill leg pulls its node to
-the supply and the switch mk holds the start-up gate at ground. At 20 mA the pna margin falls to 0.12 V at 125 °C
-(core study). In a study run at 21 mA, at slow, 2.97 V and 125 °C, the mirror's output came within
-0.27 V of the supply and the VBB regulator ran out of source current, so 20 mA is the most that
-this path delivers.
+The core study on this commit, with the 1:4 mirror and the DAC, gives at least 0.40 V between VDS
+and VDSAT of pna at slow, 2.97 V and 125 °C. In the run of commit be979c2 at −40 °C every other hv
+MOS device of the cell that carries a mirrored or cascoded current has at least 0.42 V between VDS
+and VDSAT (mpv 0.42 V, the cascodes 0.72 V and more). The exceptions are meant to be out of
+saturation: the start-up's kill leg pulls its node to the supply and the switch mk holds the start-
+up gate at ground. At 20 mA the pna margin falls to 0.12 V at 125 °C (core study). In a study run
+at 21 mA, at slow, 2.97 V and 125 °C, the mirror's output came within 0.27 V of the supply and the
+VBB regulator ran out of source current, so 20 mA is the most that this path delivers.
 
 Reference slope
 ---------------
 
 The loop alone drifts by about +10 to +12 % at −40 °C and −9 to −12 % at 125 °C at fixed I_REF
 (span run), equally at all supplies. The reference cancels it with a sum of I_PTAT and half the
-CTAT current, whose share was set by simulating the whole cell. At the centre segment the cell
-drifts by 2.04 % at most from −40 to 125 °C (hold.drift_pct in the sign-off run, fast at 2.97 V),
-against 1.99 % before the change of target and VBB. The share that minimised the worst drift at
-the centre segment leaves about 2.5 % in a study of the trimmed cell, where every corner is moved
-to 17 mA; the ic_hold row (5 %) is judged on the trimmed cell with the DAC.
+CTAT current, whose share was set by simulating the whole cell. On commit be979c2, at the centre
+segment, the cell drifted by 2.04 % at most from −40 to 125 °C (hold.drift_pct of that sign-off
+run, fast at 2.97 V), against 1.99 % before the change of target and VBB. The table below is from
+that run. With the DAC, every corner is trimmed to 17 mA and the drift from the 27 °C current is
+at most 2.63 % (hold.drift_pct in this commit's sign-off run); the error against the target is
+in Trimmed code and hold.
 
 .. list-table::
    :header-rows: 1
@@ -268,50 +281,334 @@ to 17 mA; the ic_hold row (5 %) is judged on the trimmed cell with the DAC.
      - 1.33 %
      - 1.48 %
 
+Trim DAC
+--------
+
+The DAC sets the conductance from the emitter of QDO to ground, and so the current that the
+degenerated output device QDO passes to the mirror into node A. Seven rppd legs run in parallel
+from QDO's emitter, each made of one unit segment (0.5 × 27.67 µm, 14.4 kΩ) in series and in
+parallel, and each ends in sg13_lv_nmos switch units (0.5/0.13 µm) at its grounded end. The base
+leg is always on, through switch units whose gates sit on VDD12.
+
+.. list-table:: Legs of the trim DAC
+   :header-rows: 1
+
+   * - leg
+     - rppd segments
+     - conductance, in units of the LSB leg
+     - switch units
+     - gate
+   * - base
+     - 3 in parallel, 0.5 × 30.22 µm
+     - 22
+     - 22
+     - VDD12
+   * - bit 0
+     - 8 in series
+     - 1
+     - 1
+     - TRIM[0]
+   * - bit 1
+     - 4 in series
+     - 2
+     - 2
+     - TRIM[1]
+   * - bit 2
+     - 2 in series
+     - 4
+     - 4
+     - TRIM[2]
+   * - bit 3
+     - 1
+     - 8
+     - 8
+     - TRIM[3]
+   * - bit 4
+     - 2 in parallel
+     - 16
+     - 16
+     - TRIM[4]
+   * - bit 5
+     - 4 in parallel
+     - 32
+     - 32
+     - TRIM[5]
+
+We chose a binary DAC of parallel legs for three reasons:
+
+- Every switch has its source on ground and sees at most the 1.2 V of its gate, so the lv
+  devices stay within row stress_lv (1.2 V in the sign-off run).
+- Each bit is built from the same unit segment, and its switch from units scaled with its
+  conductance, so the on-resistance is the same share of every leg (1.2 to 1.6 % from −40 to
+  125 °C at typ). Its spread over
+  corners and temperature then scales every leg alike and cannot reorder the codes.
+- The MSB transition is the only place where mismatch could make the code fall. There the four
+  parallel segments of bit 5 (55 µm² of rppd) meet the sum of the smaller legs, and the smallest
+  step in any of the 30 mismatch samples is still 0.59 % of I_C.
+
+A linear conductance DAC gives its largest relative step at code 0, where the base leg alone
+carries the current. The base leg (22 units) was chosen so that this step stays below the
+specification's 3 % at the slow corner (2.76 % in the sign-off run) while the range reaches the
+slow corner's need at the top and the fast corner's at the bottom. To keep the DAC's resistors
+short, the degeneration was lowered to about 0.25 V, the DAC runs at a quarter of I_REF through a
+1:4 mirror into node A, and QDO has four emitters, so that it runs at the density of QDI.
+
+The trim search is in benches/bias/trim_search.inc, which every bench of the cell includes. It
+moves the code by successive approximation from the top bit at 27 °C, then keeps the nearer of the
+code found and the one above, and writes that code back before the bench goes on at the corner's
+own temperature. The target, 17 mA, is set there once.
+
+Trim curve
+~~~~~~~~~~
+
+Q1's collector current at 3.3 V and 27 °C against the code (trim bench in the sign-off run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0
+     - 8
+     - 16
+     - 24
+     - 32
+     - 40
+     - 48
+     - 56
+     - 63
+   * - typ
+     - 11.32
+     - 13.52
+     - 15.42
+     - 17.11
+     - 18.64
+     - 20.05
+     - 21.35
+     - 22.57
+     - 23.58
+   * - slow
+     - 8.15
+     - 9.81
+     - 11.25
+     - 12.53
+     - 13.69
+     - 14.77
+     - 15.77
+     - 16.70
+     - 17.47
+   * - fast
+     - 16.22
+     - 19.26
+     - 21.87
+     - 24.16
+     - 26.24
+     - 28.14
+     - 29.89
+     - 31.52
+     - 32.87
+   * - hbt_fast_res_slow
+     - 13.88
+     - 16.53
+     - 18.80
+     - 20.80
+     - 22.61
+     - 24.25
+     - 25.77
+     - 27.18
+     - 28.34
+   * - hbt_slow_res_fast
+     - 9.66
+     - 11.60
+     - 13.29
+     - 14.79
+     - 16.17
+     - 17.43
+     - 18.61
+     - 19.72
+     - 20.64
+
+All currents are in mA. The range rows, judged from the centre code 32, hold at every corner and
+supply: at least 38.1 % down (fast, 3.63 V) and 25.2 % up (fast, 2.97 V). The largest step is
+2.76 % (slow, 2.97 V, from code 0 to 1). tests/test_post_trim.py compares the first step at typ
+with a hand calculation from the segment values, the degeneration and the loop exponent.
+
+Largest current
+~~~~~~~~~~~~~~~
+
+The trim bench prints the largest I_C over all 64 codes at 27 °C and of the top code at −40 and
+125 °C (ic_max_ma). The largest of the three supplies, always at 3.63 V, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest I_C
+     - per emitter
+   * - typ
+     - 24.1 mA
+     - 2.41 mA
+   * - slow
+     - 18.1 mA
+     - 1.81 mA
+   * - fast
+     - 33.8 mA (125 °C)
+     - 3.38 mA
+   * - hbt_fast_res_slow
+     - 29.1 mA
+     - 2.91 mA
+   * - hbt_slow_res_fast
+     - 21.4 mA
+     - 2.14 mA
+
+No code at any corner takes Q1 past NPN13G2_ICMAX (3.5 mA per emitter), with 3.4 % to spare at
+the fast corner. The top of the DAC is not clamped: its span is placed so that the slow corner
+keeps 1 to 2 codes above its need.
+
+Trimmed code and hold
+~~~~~~~~~~~~~~~~~~~~~
+
+The code that the search chose and the largest error against 17 mA from −40 to 125 °C (row
+ic_hold, at most 5 %), from the hold bench in the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 2.97 V
+     - 3.3 V
+     - 3.63 V
+   * - typ
+     - 24: 0.59 %
+     - 23: 0.53 %
+     - 22: 0.78 %
+   * - slow
+     - 61: 2.60 %
+     - 59: 2.64 %
+     - 57: 2.61 %
+   * - fast
+     - 3: 3.19 %
+     - 2: 2.57 %
+     - 1: 2.08 %
+   * - hbt_fast_res_slow
+     - 10: 1.50 %
+     - 10: 3.06 %
+     - 9: 3.18 %
+   * - hbt_slow_res_fast
+     - 39: 2.16 %
+     - 37: 1.66 %
+     - 36: 2.07 %
+
+The error is the sum of the drift of the trimmed cell and the trimming error, which is at most
+half a step (1.3 % near code 0). The worst, 3.19 %, is at the fast corner, where the code sits near
+the bottom of the range and the steps are largest. tests/test_post_hold.py checks the hold figure
+at typ and 3.3 V against the trim bench of the same run, a second simulation: the code chosen is
+the one nearest the target in the trim bench's table, at the same current.
+
+Overhead at the trimmed code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the dc bench in the sign-off run (row bias_overhead, at most 10 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 2.97 V
+     - 3.3 V
+     - 3.63 V
+   * - typ
+     - 5.47 %
+     - 5.47 %
+     - 5.43 %
+   * - slow
+     - 8.20 %
+     - 8.18 %
+     - 8.09 %
+   * - fast
+     - 3.75 %
+     - 3.75 %
+     - 3.72 %
+   * - hbt_fast_res_slow
+     - 3.40 %
+     - 3.38 %
+     - 3.35 %
+   * - hbt_slow_res_fast
+     - 8.56 %
+     - 8.55 %
+     - 8.48 %
+
+Monte Carlo
+~~~~~~~~~~~
+
+The trim and mirror benches run in 30 fixed-seed mismatch samples at typ (sign-off run):
+
+- The code stays monotonic in every sample (row trim_monotonic). The smallest step in any sample
+  is 0.59 %, the largest 2.74 %, and the ranges are at least 38.5 % down and 25.7 % up.
+- The mismatch of the loop's VBEs moves I_C a long way at a fixed code: 18.51 mA mean and
+  1.53 mA standard deviation (8.3 %) at code 32. The search trims it out at typ, where the chosen
+  codes span 12 to 40, but the DAC keeps only about two codes of margin at the slow and fast
+  corners. A sample more than about 1 % off at those corners would not trim to the target. The
+  specification runs mismatch at typ only, so no row sees this, and it is a limit of the design.
+- The mirror into node A (stretch row mirror_matching) has a mean ratio error of +2.52 % and a
+  standard deviation of 1.14 %. The mean comes from the unequal VDS of its input and output units,
+  and the row's figure is 5.94 % against 3 %, unmet. The PTAT mirror's DAC input leg and the CTAT
+  mirror measure 0.59 % and 0.71 % standard deviation.
+
+Faults
+~~~~~~
+
+Both faults of the bias cell run in the sign-off run, on the schematic:
+
+- mirror_halved (tests/faults/mirror_halved.patch, the mirror into node A at 1:2) fails ic_hold at
+  typ, slow and hbt_slow_res_fast at every supply, up to 34.5 % (slow, 2.97 V), where the top code
+  cannot make up the lost half. At fast and hbt_fast_res_slow it is trimmed back (codes 28 to 48)
+  and holds within 3.1 %, so it is not caught there, as finding 10 of the review expected.
+- trim_bits_reversed (tests/faults/trim_bits_reversed.patch, TRIM[0] on the largest leg) fails
+  trim_monotonic in all 30 samples.
+
 Current budget
 --------------
 
-Branch currents at typ, 3.3 V and 27 °C, from the node voltages across the cell's resistors (a
-separate run of benches/bias/dc.sp; tests/test_bias.py checks the same decomposition against the
-supply current):
+Branch currents at typ, 3.3 V and 27 °C at the trimmed code 23, from the node voltages across the
+cell's resistors (the dc bench in the sign-off run; tests/test_bias.py checks the same
+decomposition against the supply current):
 
 .. list-table::
    :header-rows: 1
 
    * - branch
      - current
-     - share of I_C (17.0 mA)
+     - share of I_C (16.9 mA)
    * - PTAT core, DAC input, cascode bias, start-up kill, CTAT stack, QM's load (eight units)
      - 165 µA
-     - 0.97 %
+     - 0.98 %
    * - VBB regulator source (twelve units)
      - 247 µA
-     - 1.45 %
+     - 1.46 %
    * - CTAT branch and its half copy
      - 18 µA
      - 0.10 %
    * - DAC output
-     - 39 µA
-     - 0.23 %
+     - 98 µA
+     - 0.58 %
    * - reference into node A
-     - 404 µA
-     - 2.38 %
+     - 400 µA
+     - 2.37 %
    * - sum / supply current
-     - 873 µA / 870 µA
-     - 5.12 %
+     - 928 µA / 924 µA
+     - 5.47 %
 
 Q1's base current (through QB1) and Q2's base current are drawn from the regulator's source and
-are inside its 247 µA. The overhead row (bias_overhead, at most 10 %) holds on the schematic at
-every corner and supply: 3.07 % (hbt_fast_res_slow, 3.63 V) to 8.16 % (hbt_slow_res_fast,
-2.97 V) at the centre segment in the sign-off run, and at most 7.96 % when every corner is
-trimmed to 17 mA (core study, hbt_slow_res_fast at 3.3 V and 125 °C).
+are inside its 247 µA. The DAC output is the node voltage across the legs of code 23 without
+their switches, so it reads about 1.3 % low. Over corners and supplies the overhead row holds at
+the trimmed code, from 3.35 % to 8.56 % (Overhead at the trimmed code).
 
 Device stress
 -------------
 
-From the sign-off run (juro.post.dc on every operating point, with Q2 exempt from stress_vce as
-the row says; the largest VCE inside the cell was read by running juro.post.dc again on the same
-folders with Q1 exempt as well):
+From the dc bench at the trimmed code in the sign-off run (juro.post.dc on every operating point,
+with Q2 exempt from stress_vce as the row says; the largest VCE inside the cell was read by running
+juro.post.dc again on the same folders with Q1 exempt as well):
 
 .. list-table::
    :header-rows: 1
@@ -320,14 +617,14 @@ folders with Q1 exempt as well):
      - worst
      - where
    * - stress_vce, at most 1.4 V
-     - 1.359 V
-     - Q1 at slow, 3.63 V; inside the cell 1.29 V on QB1
+     - 1.347 V
+     - Q1 at hbt_slow_res_fast, 3.63 V; inside the cell 1.30 V on QB1
    * - stress_vcb, at most 3.8 V
-     - 1.462 V
+     - 1.465 V
      - Q2 at slow, 3.63 V
    * - stress_lv, at most 1.32 V
-     - not measured
-     - the cell holds no sg13_lv device until the DAC switches
+     - 1.20 V
+     - the gates of the DAC's switches, which see VDD12
 
 Start-up
 --------
@@ -335,18 +632,19 @@ Start-up
 The startup bench ramps VCC and the core's supply from 0 V in 10 ns and in 10 µs and reads Q1's
 current 5 µs after the ramp ends. The sign-off run covers −40 °C (fast and hbt_fast_res_slow) and
 125 °C (slow and hbt_slow_res_fast) at 2.97 and 3.63 V, and typ at 27 °C. The largest difference
-from the operating point is 0.0012 % (hbt_fast_res_slow, 3.63 V), against the row's 2 %. The 1 pF
-between VCC and the PTAT mirror's gates keeps those gates at VCC during a fast ramp. The
-transients need Gear integration, the KLU solver and a 1 ns step limit: with the default solver
-or longer steps the solver stopped at a time step too small in the HBT model at some corners
-while the loop snaps on.
+from the operating point at the trimmed code is 0.0014 % (fast, 3.63 V), against the row's 2 %. The
+1 pF between VCC and the PTAT mirror's gates keeps those gates at VCC during a fast ramp. The
+transients need Gear integration, the KLU solver and a 1 ns step limit: with the default solver or
+longer steps the solver stopped at a time step too small in the HBT model at some corners while the
+loop snaps on.
 
 Span of the trim DAC
 --------------------
 
-The span run finds, at each corner and supply, the factor by which I_REF must move from its
-centre value to bring Q1 to 17 mA at 27 °C, and feeds a copy of the loop with 1.70 times the
-cell's own reference current to find Q1's current at the top of the DAC:
+The span run on commit be979c2 found, at each corner and supply, the factor by which I_REF must
+move from its centre value to bring Q1 to 17 mA at 27 °C, and fed a copy of the loop with 1.70
+times the cell's own reference current to find Q1's current at the top of the DAC. The DAC was
+sized from this table:
 
 .. list-table::
    :header-rows: 1
@@ -377,17 +675,16 @@ cell's own reference current to find Q1's current at the top of the DAC:
      - 21.2 mA
 
 The DAC must therefore move I_REF from 0.558 to 1.654 of its centre value, a ratio of 2.96 to 1,
-before margin. The next part builds it to span about 0.53 to 1.70, so that the slow corner keeps
-3 % above its need and the fast corner stays 1 mA under ICMAX at every code. The local exponent of
-the loop at the target lies between 0.625 and 0.640.
+before margin. The local exponent of the loop at the target lies between 0.625 and 0.640. The
+span bench now holds the cell at code 32.
 
 Not done yet
 ------------
 
-- The trim DAC, its trim bench, the hold figure after trimming and the faults mirror_halved and
-  trim_bits_reversed come with the next part.
-- stress_lv cannot be judged until the DAC brings sg13_lv devices into the cell.
 - The cell has no layout yet. Its placement description places the primitives on a coarse grid
   without routes, only so that the netlister writes the schematic.
-- Gmax at 160 GHz has 0.01 dB of margin at 17 mA on the schematic. The unit core's own benches
+- The mirror bench reads the units of the mirrors by their names in the schematic, which the
+  extracted netlist will not keep.
+- Gmax at 160 GHz has no margin at 17 mA on the schematic (8.00 dB). The unit core's own benches
   will judge it after extraction.
+- The DAC covers the corners at typical mismatch only (see Monte Carlo).

@@ -29,11 +29,11 @@ Findings of the plan review
        for Q2's reverse base current, QB1 fed from a lower rail; rows stress_vce, stress_vcb and
        stress_lv
      - the bias cell's dc bench in ``signoff run signoff/bias.toml``, on the schematic, with Q2
-       stacked on Q1 and fed from the supply under test: VCE1 at most 1.359 V, VCE of every
-       npn13G2 in the cell at most 1.29 V, VCB at most 1.46 V (Q2). VBB comes from a shunt
-       regulator that sinks Q2's reverse base current (up to 128 µA in that run), and the span
-       study shows VBB rising by at most 0.76 mV when 400 µA more is pushed in (doc/bias.rst).
-       stress_lv waits for the DAC's switches
+       stacked on Q1 and fed from the supply under test, at the trimmed code: VCE1 at most
+       1.347 V, VCE of every npn13G2 in the cell at most 1.30 V, VCB at most 1.465 V (Q2), and
+       1.2 V on the DAC's lv switches. VBB comes from a shunt regulator that sinks Q2's reverse
+       base current (up to 114 µA in that run), and the span study shows VBB rising by at most
+       0.8 mV when 400 µA more is pushed in (doc/bias.rst)
    * - 2
      - The trim span was set on I_REF while the rows judge I_C
      - typical at 27 °C: ±24 % in I_REF gives −15 % / +13 % in I_C at 3.3 V
@@ -42,14 +42,18 @@ Findings of the plan review
      - the span study ``signoff sim signoff/bias.toml span --schematic --at
        vdd=2.97,3.3,3.63``: the local exponent at the 17 mA target is 0.625 to 0.640, and the
        DAC span is sized on I_C (0.558 to 1.654 of the centre I_REF for 17 mA). The trim bench
-       comes with the DAC
+       covers all 64 codes
    * - 3
      - A 5-bit DAC with 3 % steps cannot cover the corner spread
      - slow at 3.3 V gives 8.6 mA at the centre code, the bcs pair 17.5 mA; 8.2 to 20.6 mA over
        corners and supplies
      - high
      - 6-bit DAC spanning 0.47 to 1.79 of the centre I_REF, trim search at 27 °C in every bench
-     - not built yet: the trim DAC
+     - the trim and hold benches in ``signoff run signoff/bias.toml``, on the schematic: the 6-bit
+       DAC of parallel rppd legs spans 38 % down and 25 % up from code 32 at every corner and
+       supply, its largest step is 2.76 % of I_C (slow, 2.97 V), it stays monotonic in all 30
+       mismatch samples, and every corner and supply trims to within 3.19 % of 17 mA from −40 to
+       125 °C (doc/bias.rst)
    * - 4
      - The temperature hold does not close while VCE1 follows VCC
      - typical at 3.63 V trimmed at 27 °C: +6.6 % at −40 °C and +8 % at 125 °C
@@ -57,8 +61,9 @@ Findings of the plan review
      - fixed VCE1, one PTAT slope taken from the simulated loop
      - the span study shows the loop's drift at fixed I_REF equal at 2.97 and 3.63 V within
        0.3 %; the hold bench in ``signoff run signoff/bias.toml`` gives at most 2.04 % drift of
-       the whole cell at its centre segment, with VCE1 set by the cell's own VBB. ic_hold itself
-       waits for the trim search
+       the whole cell at its centre segment on commit be979c2, with VCE1 set by the cell's own
+       VBB; with the DAC and the trim search, the hold bench gives at most 3.19 % against the
+       target (fast, 2.97 V)
    * - 5
      - Gmax at 160 GHz is below 8 dB at the slow corner before extraction
      - slow at 2.97 V and 125 °C: MAG 7.8 dB at 12 mA, 8.5 dB at 16 mA
@@ -110,7 +115,9 @@ Findings of the plan review
      - bcs corners with a 3.8 to 1 span
      - medium
      - the study confirms that mirror_halved still fails ic_hold at one corner
-     - not built yet: the bias cell and the fault mirror_halved
+     - the fault mirror_halved in ``signoff run signoff/bias.toml``: ic_hold fails at typ, slow and
+       hbt_slow_res_fast at every supply (up to 34.5 % at slow, 2.97 V), and the fast and
+       hbt_fast_res_slow corners trim it back (codes 28 to 48, within 3.1 %)
 
 Findings of the review of the raised core current
 -------------------------------------------------
@@ -144,8 +151,9 @@ part of the bias cell (doc/bias.rst), and every figure is from its runs on the s
      - slow, 2.97 V, trimmed to 20 mA: +6.7 % at −40 °C and −5.3 % at 125 °C
      - high
      - fix 11 first, then the PTAT share set again by simulation at the new target
-     - the hold bench in the sign-off run: 1.72 % at slow, 2.97 V and 2.04 % at worst over all
-       corners, at the centre segment. The trimmed hold (row ic_hold) waits for the DAC
+     - the hold bench at the centre segment on commit be979c2: 1.72 % at slow, 2.97 V and 2.04 %
+       at worst over all corners. With the DAC, the trimmed hold (row ic_hold) is at most 2.64 %
+       at slow and 3.19 % over all corners
    * - 13
      - VBB sags under the larger base currents, so VCE1 falls and the gain is lost
      - hbt_slow_res_fast, 2.97 V, 125 °C: VBB 1.661 V and VCE1 0.796 V at 22.4 mA; Gmax 6.76 dB
@@ -162,9 +170,10 @@ part of the bias cell (doc/bias.rst), and every figure is from its runs on the s
      - medium
      - the target is set at 17 mA, the highest for which the DAC's top reaches the slow corner's
        target and stays under 35 mA at the fast corner
-     - the span run: 1.70 times the centre I_REF, with the cell's own reference slope, gives at
-       most 34.0 mA (fast, 3.63 V, 125 °C) while the slow corner needs 1.654. The trim bench of
-       the next part prints the largest I_C over all codes
+     - the span run of commit be979c2: 1.70 times the centre I_REF, with the cell's own reference
+       slope, gives at most 34.0 mA (fast, 3.63 V, 125 °C) while the slow corner needs 1.654. The
+       trim bench prints the largest I_C over all codes and of the top code at −40 and 125 °C:
+       33.8 mA at the fast corner
 
 Cases of the second review
 --------------------------

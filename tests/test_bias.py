@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from juro.cli import build
@@ -9,8 +11,15 @@ from conftest import ROOT
 # resistors of juro_bias as its description draws them, at the typical corner
 R_PTAT = 4 * segment_ohm(2.0, 4.935)
 R_CTAT = 4 * segment_ohm(1.0, 35.0)
-R_DAC = 4 * segment_ohm(2.0, 20.15)
 R_1K = segment_ohm(2.0, 7.445)
+
+# trim DAC legs: the base leg and one leg for each bit, switch resistance left out (about 1.3 %)
+BASE = 3 / segment_ohm(0.5, 30.22)
+BITS = [parallel / (series * segment_ohm(0.5, 27.67)) for series, parallel in ((8, 1), (4, 1), (2, 1), (1, 1), (1, 2), (1, 4))]
+
+
+def dac_siemens(code: int) -> float:
+    return BASE + sum(leg for bit, leg in enumerate(BITS) if code >> bit & 1)
 
 
 @pytest.fixture(scope="module")
@@ -20,11 +29,11 @@ def dc(tmp_path_factory):
     return run(ROOT / "benches" / "bias" / "dc.sp", folder), read_raw(folder / "dc_op.raw")
 
 
-def branches(values: dict) -> dict[str, float]:
+def branches(values: dict, code: int) -> dict[str, float]:
     """Supply current of each branch, from node voltages across the cell's resistors."""
     ptat = values["v(xdut.qbe)"] / R_PTAT
     ctat = values["v(xdut.sct)"] / R_CTAT
-    dac = values["v(xdut.deo)"] / R_DAC
+    dac = values["v(xdut.deo)"] * dac_siemens(code)
     reference = (values["v(xdut.no)"] - values["v(xdut.na)"]) / R_1K
     return {
         "ptat core, DAC input, cascode bias, start-up kill, CTAT stack, error device": 8 * ptat,
@@ -35,16 +44,20 @@ def branches(values: dict) -> dict[str, float]:
     }
 
 
+def code(printed: str) -> int:
+    return int(re.search(r"^trim_code = (\d+)$", printed, re.M).group(1))
+
+
 def test_overhead_matches_the_sum_of_its_branches(dc):
     printed, values = dc
     figure, currents = overhead_pct(printed)
     core = values["i(vic2)"]
-    hand = 100 * sum(branches(values).values()) / core
+    hand = 100 * sum(branches(values, code(printed)).values()) / core
     assert figure == pytest.approx(hand, rel=0.03)
     assert currents["supply_ma__vdd12"] == pytest.approx(0, abs=1e-6)
 
 
-def test_node_a_gets_ten_times_the_dac_output(dc):
-    _, values = dc
-    found = branches(values)
-    assert found["reference into node A"] == pytest.approx(10 * found["DAC output"], rel=0.03)
+def test_node_a_gets_four_times_the_dac_output(dc):
+    printed, values = dc
+    found = branches(values, code(printed))
+    assert found["reference into node A"] == pytest.approx(4 * found["DAC output"], rel=0.03)

@@ -1,9 +1,11 @@
 import pytest
 
-from juro.post.hold import HoldError, drift_pct, main, read_currents
+from juro.post.hold import CODE, TARGET, HoldError, drift_pct, error_pct, main, read_currents, read_single
+from juro.post.trim import read_table
 from conftest import CASES
 
 RECORDED = (CASES / "hold_run.txt").read_text()
+TRIM = (CASES / "trim_run.txt").read_text()
 
 
 def log(currents: dict) -> str:
@@ -17,10 +19,23 @@ def full(**changes):
 
 
 def test_recorded_run_matches_hand_calculation():
-    # printed at 27 degC: 14.5936 mA, at 125 degC: 14.8434 mA
-    value, where = drift_pct(read_currents(RECORDED))
-    assert where == 125
-    assert value == pytest.approx(100 * (14.8434 / 14.5936 - 1), rel=1e-9)
+    # typ, 3.3 V, trimmed to code 23: 16.9095 mA at 27 degC, 17.084 mA at 125 degC, target 17 mA
+    currents = read_currents(RECORDED)
+    value, where = error_pct(currents, read_single(RECORDED, TARGET, "target_ma"))
+    assert where == 27
+    assert value == pytest.approx(100 * (1 - 16.9095 / 17), rel=1e-9)
+    drift, _ = drift_pct(currents)
+    assert drift == pytest.approx(100 * (17.084 / 16.9095 - 1), rel=1e-9)
+
+
+def test_trim_search_agrees_with_the_trim_bench():
+    # The trim bench of the same corner is a second simulation: the code the hold bench's search
+    # chose must be the one nearest the target in its table, at the same current.
+    table, _ = read_table(TRIM)
+    target = read_single(RECORDED, TARGET, "target_ma")
+    nearest = min(range(len(table)), key=lambda code: abs(table[code] - target))
+    assert read_single(RECORDED, CODE, "trim_code") == nearest
+    assert read_currents(RECORDED)[27] == pytest.approx(table[nearest], rel=1e-3)
 
 
 @pytest.mark.parametrize(
@@ -29,12 +44,19 @@ def test_recorded_run_matches_hand_calculation():
         ({-40: 10.6, -15: 10.2, 27: 10.0, 85: 9.8, 125: 9.7}, -40, 6.0),
         ({-40: 10.3, -15: 10.2, 27: 10.0, 85: 9.8, 125: 9.4}, 125, 6.0),
         ({-40: 10.0, -15: 10.0, 27: 10.0, 85: 10.0, 125: 10.501}, 125, 5.01),
+        ({-40: 10.0, -15: 10.0, 27: 10.0, 85: 10.0, 125: 9.501}, 125, 4.99),
     ],
 )
 def test_worst_temperature_in_either_order(currents, worst, value):
-    found, where = drift_pct(read_currents(log(currents)))
+    found, where = error_pct(read_currents(log(currents)), 10.0)
     assert where == worst
     assert found == pytest.approx(value)
+
+
+def test_error_counts_from_the_target_not_from_27_degrees():
+    currents = read_currents(log({-40: 10.5, -15: 10.5, 27: 10.5, 85: 10.5, 125: 10.5}))
+    assert error_pct(currents, 10.0)[0] == pytest.approx(5.0)
+    assert drift_pct(currents)[0] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize(
@@ -47,14 +69,37 @@ def test_worst_temperature_in_either_order(currents, worst, value):
         ("Note: the run stopped\n", "no current at -40"),
     ],
 )
-def test_bad_input_fails(text, reason):
+def test_bad_currents_fail(text, reason):
     with pytest.raises(HoldError, match=reason):
         read_currents(text)
 
 
-def test_command_fails_on_missing_file(tmp_path, capsys):
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        ("", "0 times"),
+        ("target_ma = 17\ntarget_ma = 17\n", "2 times"),
+        ("target_ma = seventeen\n", "unreadable"),
+        ("target_ma = nan\n", "not a finite number"),
+    ],
+)
+def test_bad_target_fails(text, reason):
+    with pytest.raises(HoldError, match=reason):
+        read_single(text, TARGET, "target_ma")
+
+
+def test_zero_target_fails():
+    with pytest.raises(HoldError, match="no positive current"):
+        error_pct(read_currents(log(full())), 0.0)
+
+
+def test_command(tmp_path, capsys):
     assert main([str(tmp_path / "absent.log")]) == 1
     path = tmp_path / "run.txt"
+    path.write_text(log(full()))
+    assert main([str(path)]) == 1
+    assert "target_ma" in capsys.readouterr().err
     path.write_text(RECORDED)
     assert main([str(path)]) == 0
-    assert "drift_pct = 1.71" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "ic_error_pct = 0.532" in out and "code 23" in out

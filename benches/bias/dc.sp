@@ -1,4 +1,4 @@
-JURO bias dc: operating point of juro_bias driving the stacked core pair Q1 and Q2
+JURO bias dc: operating point of juro_bias at its trimmed code, driving the stacked core pair Q1 and Q2
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
@@ -6,11 +6,12 @@ JURO bias dc: operating point of juro_bias driving the stacked core pair Q1 and 
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../build/spice/juro_bias.spice
+.include trim_search.inc
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 0 0 0 0 0 0 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
 
 * CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
 vcore vcore 0 {vdd}

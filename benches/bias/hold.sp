@@ -1,4 +1,4 @@
-JURO bias hold: collector current of Q1 under Q2 over temperature, juro_bias at a fixed code
+JURO bias hold: collector current of Q1 under Q2 over temperature, juro_bias trimmed at 27 C
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
@@ -6,11 +6,12 @@ JURO bias hold: collector current of Q1 under Q2 over temperature, juro_bias at 
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../build/spice/juro_bias.spice
+.include trim_search.inc
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 0 0 0 0 0 0 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
 
 * CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
 vcore vcore 0 {vdd}
@@ -21,7 +22,7 @@ vic e2 c1 0
 xq1 c1 base 0 0 npn13G2 Nx=10
 
 .control
-* the code stays put while the temperature steps; T names carry m for minus
+* the trimmed code stays put while the temperature steps; T names carry m for minus
 * ptat_mv and ctat_mv are the voltages across the reference's two resistors
 option temp=-40
 op

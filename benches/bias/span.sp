@@ -1,5 +1,5 @@
 JURO bias span: the reference current that the trim DAC must reach at this corner and supply
-* juro_bias runs at its centre segment and drives the core pair. Beside it, a copy of the loop is
+* juro_bias runs at the centre code 32 and drives the core pair. Beside it, a copy of the loop is
 * fed by an ideal reference current, with QB1's collector on a copy of the cell's VBB and the copy
 * of Q1 held at the VCE of the real one. The ratio of the ideal currents that give the target and the centre
 * collector currents is the factor by which the DAC must move I_REF here.
@@ -16,7 +16,7 @@ JURO bias span: the reference current that the trim DAC must reach at this corne
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 0 0 0 0 0 0 vbb base juro_bias
+xdut vcc 0 vdd12 0 0 0 0 0 vdd12 vbb base juro_bias
 
 * CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
 vcore vcore 0 {vdd}

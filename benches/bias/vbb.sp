@@ -1,4 +1,4 @@
-JURO bias vbb: output impedance and load step of the VBB regulator with the core pair on it
+JURO bias vbb: output impedance and load step of the VBB regulator at the trimmed code, with the core pair on it
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
@@ -6,11 +6,12 @@ JURO bias vbb: output impedance and load step of the VBB regulator with the core
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../build/spice/juro_bias.spice
+.include trim_search.inc
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 0 0 0 0 0 0 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
 
 * CORE PAIR with CBB and its 3 pH return, Q2's collector fed from the supply through the bias tee
 vcore vcore 0 {vdd}

@@ -17,7 +17,8 @@ from study import corners, network  # noqa: E402
 
 DECK = HERE / "sp_bias.sp"
 CELL = ROOT / "build" / "spice" / "juro_bias.spice"
-DAC = re.compile(r"^(Xrdac DEO GND) .*$", re.M)
+SEARCH = ROOT / "benches" / "bias" / "trim_search.inc"
+TARGET = ".csparam target=17m"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SUPPLIES = (2.97, 3.3, 3.63)
 JOBS_MOST = 6
@@ -32,8 +33,7 @@ def deck(corner: dict, vdd: float, target: str) -> str:
         ".lib cornerMOSlv.lib mos_tt": f".lib cornerMOSlv.lib mos_{process}",
         ".lib cornerRES.lib res_typ": f".lib cornerRES.lib res_{corner['res']}",
         ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{corner['cap']}",
-        ".param vdd=3.3 ": f".param vdd={vdd} ",
-        ".csparam target=18m": f".csparam target={target}",
+        ".param vdd=3.3\n": f".param vdd={vdd}\n",
         ".csparam corner_temp=27": f".csparam corner_temp={corner['temp']}",
     }.items():
         if old not in text:
@@ -42,18 +42,19 @@ def deck(corner: dict, vdd: float, target: str) -> str:
     return text
 
 
-def trimmable(cell: str) -> str:
-    """The cell with its centre DAC segment replaced by one rppd whose length the deck searches."""
-    text, count = DAC.subn(r"\1 GND rppd w=2.0u l={ldac*1e-6} b=0 m=1", cell)
-    if count != 1:
-        raise ValueError(f"{CELL.name} holds {count} DAC resistors Xrdac, not one")
-    return text
+def search(target: str) -> str:
+    """The bias benches' trim search, aimed at this target instead of the cell's own."""
+    text = SEARCH.read_text()
+    if TARGET not in text:
+        raise ValueError(f"{SEARCH.name} has no line '{TARGET}'")
+    return text.replace(TARGET, f".csparam target={target}")
 
 
-def one(folder: Path, text: str, stabiliser: str) -> dict:
+def one(folder: Path, text: str, stabiliser: str, target: str) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sp.sp").write_text(text)
-    (folder / "bias_trim.spice").write_text(trimmable(CELL.read_text()))
+    shutil.copy(CELL, folder / "juro_bias.spice")
+    (folder / "trim_search.inc").write_text(search(target))
     (folder / "network.sp").write_text(network(stabiliser))
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -62,7 +63,7 @@ def one(folder: Path, text: str, stabiliser: str) -> dict:
     if result.returncode != 0:
         raise RuntimeError(f"{folder}: ngspice ended with {result.returncode}")
     found = {name: float(number) for name, number in FIGURE.findall((folder / "run.log").read_text())}
-    for name in ("ic27_ma", "ic_ma", "vce1_v", "dt2_k"):
+    for name in ("trim_code", "ic27_ma", "ic_ma", "vce1_v", "dt2_k"):
         if name not in found:
             raise RuntimeError(f"{folder}: no {name} in run.log")
     found.update(figures(*read_sp(folder / "sp.raw")))
@@ -70,7 +71,7 @@ def one(folder: Path, text: str, stabiliser: str) -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Core sp bench fed by juro_bias, trimmed to each target at 27 C.")
+    parser = argparse.ArgumentParser(description="Core sp bench fed by juro_bias, trimmed to each target at 27 C by its DAC.")
     parser.add_argument("out", type=Path)
     parser.add_argument("network")
     parser.add_argument("--targets", default="14m 16m 18m 20m")
@@ -84,7 +85,7 @@ def main(argv=None) -> int:
         target, name, vdd = case
         folder = options.out / f"{target}_{name}_{vdd}"
         row = {"target": target, "corner": name, "vdd": vdd}
-        row.update(one(folder, deck(known[name], vdd, target), options.network))
+        row.update(one(folder, deck(known[name], vdd, target), options.network, target))
         return row
 
     with ThreadPoolExecutor(JOBS_MOST) as pool:

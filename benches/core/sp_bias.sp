@@ -5,15 +5,15 @@ JURO core sp on juro_bias: Q1 and Q2 fed by the bias cell, trimmed at 27 C, S-pa
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include bias_trim.spice
+.include juro_bias.spice
+.include trim_search.inc
 .include network.sp
-.param vdd=3.3 ldac=70
-.csparam target=18m
+.param vdd=3.3
 .csparam corner_temp=27
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 0 0 0 0 0 0 vbb b1 juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb b1 juro_bias
 
 * CORE, Q1's base fed through the cell's own RB
 xq1 c1 b1 0 0 npn13G2 Nx=10 le=0.9u we=0.07u
@@ -36,40 +36,8 @@ vout out 0 dc 0 ac 0 portnum 2 z0 50
 coutblock out rfout 1
 
 .control
-* trim: secant search on the DAC resistor's length for the target at 27 C; set variables outlive plots
-option temp=27
-set la = 30
-set lb = 120
-alterparam ldac = $la
-reset
-op
-let miss = i(vic) - target
-set fa = "$&miss"
-alterparam ldac = $lb
-reset
-op
-let miss = i(vic) - target
-set fb = "$&miss"
-repeat 10
-  let gap = abs($fb - $fa)
-  if gap < 1e-12
-    break
-  end
-  let next = $lb - $fb * ( $lb - $la ) / ( $fb - $fa )
-  if next < 2
-    let next = 2
-  end
-  set la = $lb
-  set fa = $fb
-  set lb = "$&next"
-  alterparam ldac = $lb
-  reset
-  op
-  let miss = i(vic) - target
-  set fb = "$&miss"
-end
+* the trim search of the bias benches has left the code nearest the target at 27 C
 let ic27 = 1e3 * i(vic)
-echo "ldac_um = $lb"
 echo "ic27_ma = $&ic27"
 
 * the corner's own temperature at the trimmed DAC

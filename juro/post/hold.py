@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -5,6 +6,8 @@ from pathlib import Path
 
 TEMPERATURES = (-40, -15, 27, 85, 125)
 LINE = re.compile(r"^\s*ic_ma__t_(m?\d+)\s*=\s*(\S+)\s*$")
+TARGET = re.compile(r"^\s*target_ma\s*=\s*(\S+)\s*$")
+CODE = re.compile(r"^\s*trim_code\s*=\s*(\S+)\s*$")
 
 
 class HoldError(ValueError):
@@ -23,7 +26,7 @@ def read_currents(text: str) -> dict[int, float]:
             value = float(match.group(2))
         except ValueError:
             raise HoldError(f"unreadable current in '{line.strip()}'") from None
-        if not value > 0:
+        if not math.isfinite(value) or not value > 0:
             raise HoldError(f"'{line.strip()}' is no positive current")
         if temperature in currents:
             raise HoldError(f"the current at {temperature} degC is printed twice")
@@ -32,6 +35,27 @@ def read_currents(text: str) -> dict[int, float]:
     if missing:
         raise HoldError(f"no current at {', '.join(str(t) for t in missing)} degC")
     return currents
+
+
+def read_single(text: str, pattern: re.Pattern, name: str) -> float:
+    found = [match.group(1) for match in map(pattern.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise HoldError(f"the log prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise HoldError(f"unreadable {name} '{found[0]}'") from None
+    if not math.isfinite(value) or value < 0:
+        raise HoldError(f"{name} {found[0]} is not a finite number of zero or more")
+    return value
+
+
+def error_pct(currents: dict[int, float], target: float) -> tuple[float, int]:
+    """Largest distance from the target, and the temperature where it falls."""
+    if not target > 0:
+        raise HoldError(f"the target {target} mA is no positive current")
+    worst = max(TEMPERATURES, key=lambda t: abs(currents[t] / target - 1))
+    return 100 * abs(currents[worst] / target - 1), worst
 
 
 def drift_pct(currents: dict[int, float]) -> tuple[float, int]:
@@ -45,12 +69,18 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     log = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        value, where = drift_pct(read_currents(log.read_text()))
+        text = log.read_text()
+        currents = read_currents(text)
+        target = read_single(text, TARGET, "target_ma")
+        code = read_single(text, CODE, "trim_code")
+        error, where = error_pct(currents, target)
+        drift, drift_where = drift_pct(currents)
     except (OSError, HoldError) as error:
         print(f"juro.post.hold: {error}", file=sys.stderr)
         return 1
-    print(f"* largest drift at {where} degC")
-    print(f"drift_pct = {value:.6g}")
+    print(f"* trimmed to code {code:g}; largest error at {where} degC, largest drift at {drift_where} degC")
+    print(f"ic_error_pct = {error:.6g}")
+    print(f"drift_pct = {drift:.6g}")
     return 0
 
 

@@ -1,0 +1,42 @@
+JURO bias mirror: ratios of the cell's hv PMOS mirrors at the trimmed code, one mismatch sample per run
+
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../build/spice/juro_bias.spice
+.include trim_search.inc
+.param vdd=3.3
+
+vcc vcc 0 {vdd}
+vdd12 vdd12 0 1.2
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+
+* CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
+vcore vcore 0 {vdd}
+vic2 vcore c2 0
+xq2 c2 b2 e2 0 npn13G2 Nx=10
+xrbb vbb b2 0 rppd w=2u l=1.275u b=0
+vic e2 c1 0
+xq1 c1 base 0 0 npn13G2 Nx=10
+
+.control
+* Each ratio is read from the drain currents of the units as the description places them: pna
+* (BBABBBBABBBBABBBBABBBBABB, 1:4) into node A, pmir's DAC input leg C against its diode A, and
+* pctat (ABA, 2:1). The device names hold on the schematic only.
+op
+let pna_in = @n.xdut.xpna.xm3.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm8.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm13.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm18.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm23.nsg13_hv_pmos[ids]
+let pna_out = @n.xdut.xpna.xm1.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm2.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm4.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm5.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm6.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm7.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm9.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm10.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm11.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm12.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm14.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm15.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm16.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm17.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm19.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm20.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm21.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm22.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm24.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm25.nsg13_hv_pmos[ids]
+let pna = 100 * (pna_out / pna_in / 4 - 1)
+let ptat_in = @n.xdut.xpmir.xm8.nsg13_hv_pmos[ids] + @n.xdut.xpmir.xm9.nsg13_hv_pmos[ids]
+let ptat_out = @n.xdut.xpmir.xm6.nsg13_hv_pmos[ids] + @n.xdut.xpmir.xm11.nsg13_hv_pmos[ids]
+let ptat = 100 * (ptat_out / ptat_in - 1)
+let ctat_in = @n.xdut.xpctat.xm1.nsg13_hv_pmos[ids] + @n.xdut.xpctat.xm3.nsg13_hv_pmos[ids]
+let ctat_out = @n.xdut.xpctat.xm2.nsg13_hv_pmos[ids]
+let ctat = 100 * (2 * ctat_out / ctat_in - 1)
+echo "ratio_error_pct = $&pna"
+echo "ptat_ratio_error_pct = $&ptat"
+echo "ctat_ratio_error_pct = $&ctat"
+.endc
+.end

@@ -1,0 +1,47 @@
+JURO bias trim: Q1's collector current at every code of the trim DAC, at 27 C
+
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../build/spice/juro_bias.spice
+.include trim_search.inc
+.param vdd=3.3
+
+vcc vcc 0 {vdd}
+vdd12 vdd12 0 1.2
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+
+* CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
+vcore vcore 0 {vdd}
+vic2 vcore c2 0
+xq2 c2 b2 e2 0 npn13G2 Nx=10
+xrbb vbb b2 0 rppd w=2u l=1.275u b=0
+vic e2 c1 0
+xq1 c1 base 0 0 npn13G2 Nx=10
+
+.control
+* every code at 27 C, in one sweep of the code
+option temp=27
+dc vcode 0 63 1
+let ic = 1e3 * i(vic)
+let step = 0
+repeat 64
+  let value = ic[step]
+  echo "ic_ma__code_$&step = $&value"
+  let step = step + 1
+end
+
+* the top code at both ends of the temperature range, where ICMAX is nearest
+alter vcode dc = 63
+option temp=-40
+op
+let top = 1e3 * i(vic)
+echo "ic_top_ma__t_m40 = $&top"
+option temp=125
+op
+let top = 1e3 * i(vic)
+echo "ic_top_ma__t_125 = $&top"
+.endc
+.end

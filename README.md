@@ -103,12 +103,15 @@ reason).
 | configuration | cells | benches |
 |---|---|---|
 | `signoff/primitives.toml` | juro_npn_x4, juro_npn_x10, juro_mirror_npn_1x4, juro_mirror_hvp_1x1x1, juro_rppd_200, juro_rppd_300, juro_rppd_1k, juro_rppd_ladder, juro_cmim_100f, juro_cmim_200f | `benches/values.sp` |
-| `signoff/bias.toml` | juro_bias (schematic only for now) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, and the study benches `span.sp` and `vbb.sp` |
+| `signoff/bias.toml` | juro_bias (schematic only for now) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, `trim.sp`, `mirror.sp`, and the study benches `span.sp` and `vbb.sp` |
 
 The bias benches drive the stacked core pair (Q1 and Q2 with RBB, Q2's collector on the supply
-through the bench's bias tee), so Q2's base current reaches VBB in every run. The post scripts
-`juro.post.values`, `juro.post.dc` (device stress and overhead) and `juro.post.hold` turn what
-the decks print into the specification's figures, and `juro.rf` computes K, mu, Gmax and
+through the bench's bias tee), so Q2's base current reaches VBB in every run. Every bench of the
+cell includes `benches/bias/trim_search.inc`, which drives TRIM[5:0] and trims Q1 to the 17 mA
+target at 27 °C before the bench runs at the corner's temperature. The post scripts
+`juro.post.values`, `juro.post.dc` (device stress and overhead), `juro.post.hold` (the error
+against the target over temperature) and `juro.post.trim` (range, step, monotonicity and the
+largest current of the DAC) turn what the decks print into the specification's figures, and `juro.rf` computes K, mu, Gmax and
 isolation from an ngspice S-parameter file (`python3 -m juro.rf FILE.raw`).
 
 benches/core holds the RF study of the unit core on the schematic: `sp.sp` with an ideal bias
