@@ -1,5 +1,4 @@
 import argparse
-import csv
 import os
 import re
 import shutil
@@ -13,7 +12,7 @@ from juro.rf import figures, read_sp
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
-from study import corners, network  # noqa: E402
+from study import corners, network, save  # noqa: E402
 
 DECK = HERE / "sp_bias.sp"
 CELL = ROOT / "build" / "spice" / "juro_bias.spice"
@@ -90,12 +89,7 @@ def main(argv=None) -> int:
 
     with ThreadPoolExecutor(JOBS_MOST) as pool:
         rows = list(pool.map(run, cases))
-    options.out.mkdir(parents=True, exist_ok=True)
-    with open(options.out / "results.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(dict.fromkeys(key for row in rows for key in row)))
-        writer.writeheader()
-        writer.writerows(rows)
-    print(f"{len(rows)} rows in {options.out / 'results.csv'}")
+    print(f"{len(rows)} rows in {save(options.out / 'results.csv', rows)}")
     return 0
 
 

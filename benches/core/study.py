@@ -184,6 +184,17 @@ def rows(folder: Path, stabiliser: str, corner: str, vdd: float, count: int) -> 
     return found
 
 
+def save(path: Path, rows: list[dict], append: bool = False) -> Path:
+    """Rows as CSV, with every key that any row has as a column."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a" if append else "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(dict.fromkeys(key for row in rows for key in row)))
+        if handle.tell() == 0:
+            writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
 # TABLE
 
 FAST = (("fast", 2.97), ("fast", 3.63), ("hbt_fast_res_slow", 2.97), ("hbt_fast_res_slow", 3.63))
@@ -279,13 +290,7 @@ def main(argv=None) -> int:
     with ThreadPoolExecutor(jobs) as pool:
         results = [row for found in pool.map(one, cases) for row in found]
 
-    path = options.out / "results.csv"
-    options.out.mkdir(parents=True, exist_ok=True)
-    with open(path, "a", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(results[0]))
-        if handle.tell() == 0:
-            writer.writeheader()
-        writer.writerows(results)
+    path = save(options.out / "results.csv", results, append=True)
     print(f"{len(results)} rows added to {path}")
     return 0
 
