@@ -50,6 +50,7 @@ class Pin:
     net: str
     layer: str
     box: db.DBox
+    edge: bool = False  # drawn out to the cell's side for the level above
 
 
 @dataclass

@@ -2,13 +2,13 @@ import klayout.db as db
 
 from juro import description as desc
 from juro.cell import Cell, Label, ParameterError, Pin, Placement, device_outline
-from juro.kit import ROUTE_METALS, VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, METALS, snap
+from juro.kit import ROUTE_METALS, METALS
 from juro.primitives import PRIMITIVES
 from juro.primitives.guard_ring import guard_ring
+from juro.route import RouteError, Wiring, check_wiring, draw_edge_pin, draw_route, draw_trunk
 
 ROTATIONS = {"R0": (0, False), "R90": (90, False), "R180": (180, False), "R270": (270, False),
              "MX": (0, True), "MY": (180, True)}
-PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
 
 
 def compile_file(path, stack: tuple = ()) -> Cell:
@@ -74,33 +74,59 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
             raise fail(where, f"net {net} has one pin")
 
     # ROUTES
-    for route in description.routes:
-        ends = [_route_end(description, placed, route, end) for end in (route.start, route.end) if end != "ring"]
-        if len(ends) == 1:
-            if not description.ring:
-                raise fail(route.key, "the cell has no ring to route to")
-            ends.append((description.ring.net, _ring_end(top, ends[0][1])))
-        elif not ends:
-            raise fail(route.key, "a route must start at an instance's pin")
-        if ends[0][0] != ends[1][0]:
-            raise fail(route.key, f"joins net {ends[0][0]} to net {ends[1][0]}")
-        for _, pin in ends:
-            if pin.layer not in ROUTE_METALS:
-                raise fail(route.key, f"the compiler draws no via stack to a pin on {pin.layer}")
-        _draw_route(top, route, ends[0][1], ends[1][1], ends[0][0])
+    wiring = Wiring(top)
+    try:
+        for route in description.routes:
+            ends = [_route_end(description, placed, route.key, end) for end in (route.start, route.end) if end != "ring"]
+            if len(ends) == 1:
+                if not description.ring:
+                    raise fail(route.key, "the cell has no ring to route to")
+                ends.append((description.ring.net, _ring_end(top, ends[0][1])))
+            elif not ends:
+                raise fail(route.key, "a route must start at an instance's pin")
+            if ends[0][0] != ends[1][0]:
+                raise fail(route.key, f"joins net {ends[0][0]} to net {ends[1][0]}")
+            _reachable(description, route.key, [pin for _, pin in ends])
+            draw_route(wiring, route, ends[0][1], ends[1][1], ends[0][0])
 
-    # PORTS
+        for trunk in description.trunks:
+            ends = []
+            for name, x in trunk.pins:
+                net, pin = _route_end(description, placed, trunk.key, name)
+                if net != trunk.net:
+                    raise fail(trunk.key, f"{name} is on net {net}, not {trunk.net}")
+                ends.append((pin, x))
+            _reachable(description, trunk.key, [pin for pin, _ in ends])
+            draw_trunk(wiring, trunk, ends)
+
+        outline = db.DBox()
+        for placement in top.placements:
+            outline += placement.cell.extent().transformed(placement.trans)
+        edges = []
+        for entry in description.pins:
+            net, pin = _route_end(description, placed, entry.key, entry.start)
+            if net != entry.port:
+                raise fail(entry.key, f"{entry.start} is on net {net}, not {entry.port}")
+            _reachable(description, entry.key, [pin])
+            edges.append(draw_edge_pin(wiring, entry, pin, outline))
+
+        check_wiring(wiring)
+    except RouteError as error:
+        raise fail(error.key, error.reason) from None
+
+    # PORTS, labelled where they are brought to the edge, else on their lowest and largest pin
     for placement in top.placements:
         for pin in placement.cell.pins:
             net = placement.nets[pin.net]
             top.pins.append(Pin(net, pin.layer, pin.box.transformed(placement.trans)))
+    top.pins += edges
     for port in top.ports:
         pins = [pin for pin in top.pins if pin.net == port]
         if port in description.reserved:
             continue
         if not pins:
             raise fail("ports", f"port {port} reaches no metal")
-        pins.sort(key=lambda pin: (METALS.index(pin.layer), -pin.box.area()))
+        pins.sort(key=lambda pin: (not pin.edge, METALS.index(pin.layer), -pin.box.area()))
         top.labels.append(Label(port, pins[0].layer, pins[0].box.center()))
     top.pins = [pin for pin in top.pins if pin.net in top.ports]
     _to_origin(top)
@@ -172,16 +198,22 @@ def _substrate_nets(top: Cell) -> set[str]:
     return nets
 
 
-def _route_end(description, placed, route, end: str) -> tuple[str, Pin]:
+def _route_end(description, placed, key: str, end: str) -> tuple[str, Pin]:
     name, pin_name = end.split(".")
     placement = placed.get(name)
     if placement is None:
-        raise description.error(route.key, f"no instance {name} for the pin {end}")
+        raise description.error(key, f"no instance {name} for the pin {end}")
     pins = [pin for pin in placement.cell.pins if pin.net == pin_name]
     if not pins:
-        raise description.error(route.key, f"{name} has no pin {pin_name} on metal")
+        raise description.error(key, f"{name} has no pin {pin_name} on metal")
     pin = pins[0]
     return placement.nets[pin_name], Pin(pin.net, pin.layer, pin.box.transformed(placement.trans))
+
+
+def _reachable(description, key: str, pins: list[Pin]) -> None:
+    for pin in pins:
+        if pin.layer not in ROUTE_METALS:
+            raise description.error(key, f"the compiler draws no via stack to a pin on {pin.layer}")
 
 
 def _ring_end(top: Cell, other: Pin) -> Pin:
@@ -198,39 +230,3 @@ def _ring_end(top: Cell, other: Pin) -> Pin:
         if best is None or point.distance(target) < best.distance(target):
             best = point
     return Pin("", "Metal1", db.DBox(best, best))
-
-
-def _draw_route(top: Cell, route, start: Pin, end: Pin, net: str) -> None:
-    points = [start.box.center()] + [db.DPoint(x, y) for x, y in route.waypoints] + [end.box.center()]
-    half = route.width / 2
-    for a, b in zip(points, points[1:]):
-        corner = db.DPoint(b.x, a.y)
-        for p, q in ((a, corner), (corner, b)):
-            box = db.DBox(min(p.x, q.x) - half, min(p.y, q.y) - half, max(p.x, q.x) + half, max(p.y, q.y) + half)
-            top.add(route.layer, _snapped(box), net)
-    for pin, point in ((start, points[0]), (end, points[-1])):
-        via_stack(top, pin.layer, route.layer, point, max(route.width, PAD_MIN), net)
-
-
-def via_stack(cell: Cell, lower: str, upper: str, centre: db.DPoint, size: float, net: str) -> None:
-    """Vias and landing pads from one metal to another at centre."""
-    first, last = sorted((METALS.index(lower), METALS.index(upper)))
-    if first == last:
-        return
-    pad = _snapped(db.DBox(centre, centre).enlarged(size / 2, size / 2))
-    room = pad.width() - 2 * VIA_IN_METAL
-    count = max(1, int((room - VIA_SIZE) // (VIA_SIZE + VIA_SPACE)) + 1)
-    span = count * VIA_SIZE + (count - 1) * VIA_SPACE
-    for level in range(first, last + 1):
-        cell.add(METALS[level], pad, net)
-    for level in range(first, last):
-        via = VIAS[METALS[level]]
-        for i in range(count):
-            for j in range(count):
-                x = snap(centre.x - span / 2 + i * (VIA_SIZE + VIA_SPACE))
-                y = snap(centre.y - span / 2 + j * (VIA_SIZE + VIA_SPACE))
-                cell.add(via, db.DBox(x, y, x + VIA_SIZE, y + VIA_SIZE), net)
-
-
-def _snapped(box: db.DBox) -> db.DBox:
-    return db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))

@@ -8,10 +8,13 @@ from juro.kit import KitError, ROUTE_METALS, check_kit
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]]*$")
-TOP_KEYS = {"cell", "kit", "ports", "reserved", "ring", "instance", "route"}
+TOP_KEYS = {"cell", "kit", "ports", "reserved", "ring", "instance", "route", "trunk", "pin"}
 RING_KEYS = {"net", "width", "clearance"}
 INSTANCE_KEYS = {"name", "primitive", "cell", "params", "at", "orientation", "pins"}
 ROUTE_KEYS = {"from", "to", "layer", "width", "waypoints"}
+TRUNK_KEYS = {"net", "layer", "drop", "y", "width", "pins"}
+PIN_KEYS = {"port", "from", "layer", "side", "width"}
+SIDES = ("left", "right", "bottom", "top")
 REACH_UM = 10000.0  # no cell of ours nears 10 mm; the 32-bit database at 1 nm ends near 2.1 m
 
 
@@ -53,6 +56,27 @@ class Route:
 
 
 @dataclass
+class Trunk:
+    net: str
+    layer: str
+    drop: str
+    y: float
+    width: float
+    pins: list[tuple[str, float | None]]  # INSTANCE.PIN and the x of its drop, or None for the pin's centre
+    key: str
+
+
+@dataclass
+class EdgePin:
+    port: str
+    start: str
+    layer: str
+    side: str
+    width: float
+    key: str
+
+
+@dataclass
 class Description:
     path: Path
     cell: str
@@ -62,6 +86,8 @@ class Description:
     ring: Ring | None
     instances: list[Instance] = field(default_factory=list)
     routes: list[Route] = field(default_factory=list)
+    trunks: list[Trunk] = field(default_factory=list)
+    pins: list[EdgePin] = field(default_factory=list)
 
     def error(self, key: str, reason: str) -> DescriptionError:
         return DescriptionError(self.path, key, reason)
@@ -127,7 +153,17 @@ def read(path) -> Description:
     routes = []
     for index, table in enumerate(_tables(data, "route", fail)):
         routes.append(_route(table, f"route[{index}]", fail))
-    return Description(path, cell, kit, ports, reserved, ring, instances, routes)
+    trunks = [_trunk(table, f"trunk[{index}]", fail) for index, table in enumerate(_tables(data, "trunk", fail))]
+    nets = [trunk.net for trunk in trunks]
+    for net in nets:
+        if nets.count(net) > 1:
+            raise fail("trunk", f"net {net} has two trunks")
+    pins = [_edge_pin(table, f"pin[{index}]", ports, fail) for index, table in enumerate(_tables(data, "pin", fail))]
+    named = [pin.port for pin in pins]
+    for port in named:
+        if named.count(port) > 1:
+            raise fail("pin", f"port {port} is brought to the edge twice")
+    return Description(path, cell, kit, ports, reserved, ring, instances, routes, trunks, pins)
 
 
 def _instance(table: dict, key: str, fail) -> Instance:
@@ -185,6 +221,65 @@ def _route(table: dict, key: str, fail) -> Route:
     for point in points:
         _reach(point, f"{key}.waypoints", fail)
     return Route(ends[0], ends[1], layer, width, [(float(x), float(y)) for x, y in points], key)
+
+
+def _trunk(table: dict, key: str, fail) -> Trunk:
+    _known(table, TRUNK_KEYS, key, fail)
+    net = _text(table, "net", f"{key}.net", fail)
+    if not NAME.match(net):
+        raise fail(f"{key}.net", f"'{net}' is not a net name")
+    key = f"trunk.{net}"
+    layers = []
+    for name in ("layer", "drop"):
+        layer = _text(table, name, f"{key}.{name}", fail)
+        if layer not in ROUTE_METALS:
+            raise fail(f"{key}.{name}", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
+        layers.append(layer)
+    if layers[0] == layers[1]:
+        raise fail(f"{key}.drop", "the drops need a metal of their own, not the trunk's")
+    y = table.get("y")
+    if isinstance(y, bool) or not isinstance(y, (int, float)):
+        raise fail(f"{key}.y", "must be a position in um")
+    _reach([y], f"{key}.y", fail)
+    width = _number(table, "width", f"{key}.width", fail, None)
+    entries = table.get("pins")
+    if not isinstance(entries, list) or len(entries) < 2:
+        raise fail(f"{key}.pins", "must list two pins at least")
+    pins = []
+    for entry in entries:
+        pin, _, place = entry.partition("@") if isinstance(entry, str) else ("", "", "")
+        if pin.count(".") != 1:
+            raise fail(f"{key}.pins", f"{entry!r} is not INSTANCE.PIN or INSTANCE.PIN@X")
+        x = None
+        if place:
+            try:
+                x = float(place)
+            except ValueError:
+                raise fail(f"{key}.pins", f"{entry!r} gives no x in um after @") from None
+            _reach([x], f"{key}.pins", fail)
+        if any(pin == other for other, _ in pins):
+            raise fail(f"{key}.pins", f"{pin} is listed twice")
+        pins.append((pin, x))
+    return Trunk(net, layers[0], layers[1], float(y), width, pins, key)
+
+
+def _edge_pin(table: dict, key: str, ports: list[str], fail) -> EdgePin:
+    _known(table, PIN_KEYS, key, fail)
+    port = _text(table, "port", f"{key}.port", fail)
+    if port not in ports:
+        raise fail(f"{key}.port", f"{port} is not a port")
+    key = f"pin.{port}"
+    start = _text(table, "from", f"{key}.from", fail)
+    if start.count(".") != 1:
+        raise fail(f"{key}.from", f"'{start}' is not INSTANCE.PIN")
+    layer = _text(table, "layer", f"{key}.layer", fail)
+    if layer not in ROUTE_METALS:
+        raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
+    side = _text(table, "side", f"{key}.side", fail)
+    if side not in SIDES:
+        raise fail(f"{key}.side", f"'{side}' is not one of {', '.join(SIDES)}")
+    width = _number(table, "width", f"{key}.width", fail, None)
+    return EdgePin(port, start, layer, side, width, key)
 
 
 def _known(table: dict, keys: set, where: str, fail) -> None:

@@ -136,3 +136,30 @@ def _pcell_geometry(name: str, key: tuple) -> PCellGeometry:
                 if label not in pins and box.contains(point) and layer in METALS:
                     pins[label] = (layer, box)
     return PCellGeometry(cell.dbbox(), pins, pin_boxes)
+
+
+def pcell_metal(name: str, params: dict) -> tuple:
+    """Drawn metal of a PCell as (layer, DBox, pin label or ''), the label where a labelled pin lies on it."""
+    return _pcell_metal(name, _key(params))
+
+
+@cache
+def _pcell_metal(name: str, key: tuple) -> tuple:
+    import klayout.db as db
+
+    geometry = _pcell_geometry(name, key)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name, "SG13_dev", dict(key))
+    found = []
+    for layer in METALS:
+        index = layout.find_layer(*LAYERS[layer])
+        if index is None:
+            continue
+        for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            # a piece under a labelled pin of another metal (the npn's emitter contact) is that pin's too
+            label = next((text for text, (pin_layer, pin) in geometry.pins.items() if pin_layer == layer and box.overlaps(pin)), "")
+            label = label or next((text for text, (_, pin) in geometry.pins.items() if box.inside(pin)), "")
+            found.append((layer, box, label))
+    return tuple(found)

@@ -1,0 +1,189 @@
+import klayout.db as db
+
+from juro.cell import Cell, Pin
+from juro.kit import METALS, ROUTE_METALS, VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, pcell_metal, snap
+
+PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
+SIDES = ("left", "right", "bottom", "top")
+PCELL_TERMINALS = ("C", "B", "E")  # the pin labels of npn13G2, in the model's terminal order
+
+
+class RouteError(ValueError):
+    def __init__(self, key: str, reason: str):
+        super().__init__(f"{key}: {reason}")
+        self.key = key
+        self.reason = reason
+
+
+class Wiring:
+    """The metal that routes add to one cell, each piece with its net and the key that drew it."""
+
+    def __init__(self, top: Cell):
+        self.top = top
+        self.pieces: list[tuple[str, db.DBox, str, str]] = []
+
+    def add(self, layer: str, box: db.DBox, net: str, key: str) -> None:
+        box = _snapped(box)
+        self.top.add(layer, box, net)
+        self.pieces.append((layer, box, net, key))
+
+    def wire(self, layer: str, start: db.DPoint, end: db.DPoint, width: float, net: str, key: str,
+             extend: tuple[bool, bool] = (False, False)) -> None:
+        """A straight or L-shaped wire, horizontal first, squared off at its corner.
+
+        Its two ends stop at the points unless extend says otherwise: an end on a pin lies on the
+        via pad there, and reaching past it would only bring the metal nearer the device's others.
+        """
+        half = width / 2
+        corner = db.DPoint(end.x, start.y)
+        legs = [(start, corner, extend[0], start != end and corner != end), (corner, end, corner != start, extend[1])]
+        for p, q, grow_p, grow_q in legs:
+            if p == q:
+                continue
+            low, high = (p, q) if (p.x, p.y) < (q.x, q.y) else (q, p)
+            grow_low, grow_high = (grow_p, grow_q) if low is p else (grow_q, grow_p)
+            if p.y == q.y:
+                box = db.DBox(low.x - half * grow_low, p.y - half, high.x + half * grow_high, p.y + half)
+            else:
+                box = db.DBox(p.x - half, low.y - half * grow_low, p.x + half, high.y + half * grow_high)
+            self.add(layer, box, net, key)
+
+    def via_stack(self, lower: str, upper: str, centre: db.DPoint, size: float, net: str, key: str,
+                  pin: db.DBox | None = None) -> None:
+        """Vias and landing pads from one metal to another at centre.
+
+        On a pin narrower than the pad, the pad keeps to the pin's width across it, widened only to
+        the least that one via needs, so that it does not reach towards the device's other metal.
+        """
+        first, last = sorted((METALS.index(lower), METALS.index(upper)))
+        if first == last:
+            return
+        least = VIA_SIZE + 2 * VIA_IN_METAL
+        across_x = across_y = size
+        if pin is not None:
+            if pin.width() < size:
+                across_x = max(pin.width(), least)
+            if pin.height() < size:
+                across_y = max(pin.height(), least)
+        pad = _snapped(db.DBox(centre, centre).enlarged(across_x / 2, across_y / 2))
+        columns = _via_count(pad.width())
+        rows = _via_count(pad.height())
+        for level in range(first, last + 1):
+            self.add(METALS[level], pad, net, key)
+        for level in range(first, last):
+            for i in range(columns):
+                for j in range(rows):
+                    x = snap(centre.x - _span(columns) / 2 + i * (VIA_SIZE + VIA_SPACE))
+                    y = snap(centre.y - _span(rows) / 2 + j * (VIA_SIZE + VIA_SPACE))
+                    self.top.add(VIAS[METALS[level]], db.DBox(x, y, x + VIA_SIZE, y + VIA_SIZE), net)
+
+
+# ROUTES
+
+def draw_route(wiring: Wiring, route, start: Pin, end: Pin, net: str) -> None:
+    points = [start.box.center()] + [db.DPoint(x, y) for x, y in route.waypoints] + [end.box.center()]
+    last = len(points) - 2
+    for index, (a, b) in enumerate(zip(points, points[1:])):
+        wiring.wire(route.layer, a, b, route.width, net, route.key, (index > 0, index < last))
+    for pin, point in ((start, points[0]), (end, points[-1])):
+        wiring.via_stack(pin.layer, route.layer, point, max(route.width, PAD_MIN), net, route.key, pin.box)
+
+
+def draw_trunk(wiring: Wiring, trunk, ends: list[tuple[Pin, float | None]]) -> None:
+    """A horizontal trunk at trunk.y with a vertical drop from each pin."""
+    size = max(trunk.width, PAD_MIN)
+    xs = []
+    for pin, x in ends:
+        centre = pin.box.center()
+        x = centre.x if x is None else x
+        if not pin.box.left - 1e-6 <= x <= pin.box.right + 1e-6:
+            raise RouteError(trunk.key, f"x = {x:g} um lies outside the pin {pin.net} ({pin.box.left:g} to {pin.box.right:g} um)")
+        start = db.DPoint(x, centre.y)
+        stop = db.DPoint(x, trunk.y)
+        wiring.wire(trunk.drop, start, stop, trunk.width, trunk.net, trunk.key)
+        wiring.via_stack(pin.layer, trunk.drop, start, size, trunk.net, trunk.key, pin.box)
+        wiring.via_stack(trunk.drop, trunk.layer, stop, size, trunk.net, trunk.key)
+        xs.append(x)
+    left, right = min(xs), max(xs)
+    wiring.wire(trunk.layer, db.DPoint(left, trunk.y), db.DPoint(right, trunk.y), trunk.width, trunk.net, trunk.key)
+
+
+def draw_edge_pin(wiring: Wiring, pin_entry, start: Pin, outline: db.DBox) -> Pin:
+    """A straight wire from an instance's pin out to one side of the cell, where the port's label sits."""
+    centre = start.box.center()
+    half = pin_entry.width / 2
+    if pin_entry.side in ("left", "right"):
+        x = outline.left if pin_entry.side == "left" else outline.right
+        end = db.DPoint(x, centre.y)
+        tip = db.DBox(x - half, centre.y - half, x + half, centre.y + half)
+    else:
+        y = outline.bottom if pin_entry.side == "bottom" else outline.top
+        end = db.DPoint(centre.x, y)
+        tip = db.DBox(centre.x - half, y - half, centre.x + half, y + half)
+    wiring.wire(pin_entry.layer, centre, end, pin_entry.width, pin_entry.port, pin_entry.key)
+    wiring.via_stack(start.layer, pin_entry.layer, centre, max(pin_entry.width, PAD_MIN), pin_entry.port, pin_entry.key,
+                     start.box)
+    return Pin(pin_entry.port, pin_entry.layer, _snapped(tip), edge=True)
+
+
+# SHORTS AND SPACING
+
+def check_wiring(wiring: Wiring) -> None:
+    """Refuse a wire that touches, or comes closer than the metal's spacing to, metal of another net.
+
+    Each piece is held against the placed cells and against the pieces drawn before it, so the
+    route or trunk that comes second is the one named.
+    """
+    shapes = {layer: [] for layer in SPACE}
+    for layer, box, net in _placed_metal(wiring.top, db.DCplxTrans(), lambda net: net):
+        shapes[layer].append((box, net))
+
+    for layer, box, net, key in wiring.pieces:
+        if layer not in SPACE:
+            continue
+        reach = box.enlarged(SPACE[layer] - 1e-6, SPACE[layer] - 1e-6)
+        for other, other_net in shapes[layer]:
+            if other_net != net and reach.overlaps(other):
+                raise RouteError(key, f"its {layer} at ({box.center().x:.3f}, {box.center().y:.3f}) comes within "
+                                      f"{SPACE[layer]} um of net {other_net}")
+        shapes[layer].append((box, net))
+
+
+def _placed_metal(cell: Cell, trans: db.DCplxTrans, name_of, prefix: str = "") -> list:
+    """Metal of every placement below cell, each piece with its net in the top cell's terms."""
+    found = []
+    for placement in cell.placements:
+        child = placement.cell
+        here = trans * placement.trans
+        outer = {port: name_of(placement.nets[port]) for port in child.ports}
+        inner = f"{prefix}{placement.name}/"
+
+        def child_net(net: str, outer=outer, inner=inner) -> str:
+            return outer.get(net) or inner + net
+
+        local = [(shape.layer, shape.box, shape.net or "?") for shape in child.shapes if shape.layer in SPACE]
+        for device in child.devices:
+            for layer, box, label in pcell_metal(device.pcell, device.pcell_params):
+                if layer not in SPACE:
+                    continue
+                box = box.transformed(device.trans)
+                net = device.nets[PCELL_TERMINALS.index(label)] if label in PCELL_TERMINALS else ""
+                if not net:
+                    net = next((s.net for s in child.shapes if s.layer == layer and s.net and s.box.overlaps(box)), "")
+                local.append((layer, box, net or f"{device.name}?"))
+        found += [(layer, box.transformed(here), child_net(net)) for layer, box, net in local]
+        found += _placed_metal(child, here, child_net, inner)
+    return found
+
+
+def _via_count(length: float) -> int:
+    return max(1, int((length - 2 * VIA_IN_METAL - VIA_SIZE + 1e-9) // (VIA_SIZE + VIA_SPACE)) + 1)
+
+
+def _span(count: int) -> float:
+    return count * VIA_SIZE + (count - 1) * VIA_SPACE
+
+
+def _snapped(box: db.DBox) -> db.DBox:
+    return db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))

@@ -1,0 +1,30 @@
+# expect: trunk.B.drop | the drops need a metal of their own
+cell = "trunk_drop_on_trunk"
+kit = "ihp-sg13g2"
+ports = ["C", "B", "E", "GND"]
+
+[ring]
+net = "GND"
+
+[[instance]]
+name = "left"
+primitive = "npn_array"
+params = { emitters = 1 }
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }
+
+[[instance]]
+name = "right"
+primitive = "npn_array"
+params = { emitters = 1 }
+at = [10, 0]
+orientation = "MY"
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }
+
+
+[[trunk]]
+net = "B"
+layer = "Metal3"
+drop = "Metal3"
+y = -4.0
+width = 0.4
+pins = ["left.B", "right.B"]

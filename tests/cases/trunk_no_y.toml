@@ -1,0 +1,29 @@
+# expect: trunk.B.y | must be a position in um
+cell = "trunk_no_y"
+kit = "ihp-sg13g2"
+ports = ["C", "B", "E", "GND"]
+
+[ring]
+net = "GND"
+
+[[instance]]
+name = "left"
+primitive = "npn_array"
+params = { emitters = 1 }
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }
+
+[[instance]]
+name = "right"
+primitive = "npn_array"
+params = { emitters = 1 }
+at = [10, 0]
+orientation = "MY"
+pins = { C = "C", B = "B", E = "E", SUB = "GND" }
+
+
+[[trunk]]
+net = "B"
+layer = "Metal3"
+drop = "Metal2"
+width = 0.4
+pins = ["left.B", "right.B"]

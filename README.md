@@ -58,6 +58,32 @@ layer = "Metal3"
 width = 0.5
 ```
 
+A net with many pins is easier to draw as a trunk: one horizontal wire at `y` on `layer`, and a
+vertical drop on `drop` from each pin, with via stacks at both ends of every drop. A pin may name
+the x of its drop after `@`. A `[[pin]]` entry brings a port out to one side of the cell in a
+straight wire from an instance's pin, and the port's label sits at the cell's edge.
+
+```toml
+[[trunk]]
+net = "PG"
+layer = "Metal3"   # the trunk, horizontal
+drop = "Metal2"    # the drops, vertical
+y = 18.0
+width = 0.4
+pins = ["pmir.G", "mpv.G@42.5"]
+
+[[pin]]
+port = "VBB"
+from = "mps.S"
+layer = "Metal3"
+side = "right"     # left, right, bottom or top
+width = 0.8
+```
+
+Routes, trunks and edge pins are drawn by juro/route.py. Each wire is held against the metal of
+the placed cells (the PCells' own metal included) and against the wires drawn before it, and the
+build stops with the file, the route or trunk and the net it comes within the metal's spacing of.
+
 A port listed under `reserved` may stay unconnected until a later part of the cell uses it; it
 is kept in the netlist's port list and left out of the LEF.
 
@@ -69,7 +95,9 @@ file, the key and the reason, and deletes any earlier views of that cell, for:
   to itself;
 - a parameter out of range, a boolean where a count is expected, or a number that is not finite;
 - a position, waypoint, width or size beyond 10,000 µm from the origin;
-- a placed cell named with a path, or two instances whose devices overlap.
+- a placed cell named with a path, or two instances whose devices overlap;
+- a trunk with fewer than two pins, a pin on another net or a drop outside its pin, an edge pin
+  from another net's pin, and any wire that shorts or comes too near another net.
 
 ## Primitives
 
