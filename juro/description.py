@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from juro.kit import KitError, ROUTE_METALS, check_kit
+from juro.kit import KitError, METAL_WIDTH, ROUTE_METALS, check_kit
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]]*$")
@@ -49,7 +49,7 @@ class Instance:
 class Route:
     start: str
     end: str
-    layer: str
+    layers: list[str]  # one metal for each leg between the ends and waypoints
     width: float
     waypoints: list[tuple[float, float]]
     key: str
@@ -211,16 +211,30 @@ def _route(table: dict, key: str, fail) -> Route:
         ends.append(pin)
     if ends[0] == ends[1]:
         raise fail(key, f"runs from {ends[0]} to itself")
-    layer = _text(table, "layer", f"{key}.layer", fail)
-    if layer not in ROUTE_METALS:
-        raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
     width = _number(table, "width", f"{key}.width", fail, None)
     points = table.get("waypoints", [])
     if not isinstance(points, list) or not all(_point(point) for point in points):
         raise fail(f"{key}.waypoints", "must be a list of [x, y] in um")
     for point in points:
         _reach(point, f"{key}.waypoints", fail)
-    return Route(ends[0], ends[1], layer, width, [(float(x), float(y)) for x, y in points], key)
+    layers = table.get("layer")
+    if isinstance(layers, str):
+        layers = [layers] * (len(points) + 1)
+    if not isinstance(layers, list) or not layers:
+        raise fail(f"{key}.layer", "missing" if layers is None else "must be a metal, or a list of one metal for each leg")
+    if len(layers) != len(points) + 1:
+        raise fail(f"{key}.layer", f"{len(layers)} metals for {len(points) + 1} legs")
+    for layer in layers:
+        _metal(layer, width, f"{key}.layer", fail)
+    return Route(ends[0], ends[1], layers, width, [(float(x), float(y)) for x, y in points], key)
+
+
+def _metal(layer, width: float, key: str, fail) -> str:
+    if layer not in ROUTE_METALS:
+        raise fail(key, f"{layer!r} is not one of {', '.join(ROUTE_METALS)}")
+    if width < METAL_WIDTH[layer] - 1e-9:
+        raise fail(key, f"a width of {width:g} um is under {layer}'s least {METAL_WIDTH[layer]} um")
+    return layer
 
 
 def _trunk(table: dict, key: str, fail) -> Trunk:
@@ -229,19 +243,14 @@ def _trunk(table: dict, key: str, fail) -> Trunk:
     if not NAME.match(net):
         raise fail(f"{key}.net", f"'{net}' is not a net name")
     key = f"trunk.{net}"
-    layers = []
-    for name in ("layer", "drop"):
-        layer = _text(table, name, f"{key}.{name}", fail)
-        if layer not in ROUTE_METALS:
-            raise fail(f"{key}.{name}", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
-        layers.append(layer)
+    width = _number(table, "width", f"{key}.width", fail, None)
+    layers = [_metal(_text(table, name, f"{key}.{name}", fail), width, f"{key}.{name}", fail) for name in ("layer", "drop")]
     if layers[0] == layers[1]:
         raise fail(f"{key}.drop", "the drops need a metal of their own, not the trunk's")
     y = table.get("y")
     if isinstance(y, bool) or not isinstance(y, (int, float)):
         raise fail(f"{key}.y", "must be a position in um")
     _reach([y], f"{key}.y", fail)
-    width = _number(table, "width", f"{key}.width", fail, None)
     entries = table.get("pins")
     if not isinstance(entries, list) or len(entries) < 2:
         raise fail(f"{key}.pins", "must list two pins at least")
@@ -272,13 +281,11 @@ def _edge_pin(table: dict, key: str, ports: list[str], fail) -> EdgePin:
     start = _text(table, "from", f"{key}.from", fail)
     if start.count(".") != 1:
         raise fail(f"{key}.from", f"'{start}' is not INSTANCE.PIN")
-    layer = _text(table, "layer", f"{key}.layer", fail)
-    if layer not in ROUTE_METALS:
-        raise fail(f"{key}.layer", f"'{layer}' is not one of {', '.join(ROUTE_METALS)}")
+    width = _number(table, "width", f"{key}.width", fail, None)
+    layer = _metal(_text(table, "layer", f"{key}.layer", fail), width, f"{key}.layer", fail)
     side = _text(table, "side", f"{key}.side", fail)
     if side not in SIDES:
         raise fail(f"{key}.side", f"'{side}' is not one of {', '.join(SIDES)}")
-    width = _number(table, "width", f"{key}.width", fail, None)
     return EdgePin(port, start, layer, side, width, key)
 
 

@@ -27,6 +27,7 @@ LAYERS = {
     "HeatTrans": (51, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "PolyRes": (128, 0),
     "Vmim": (129, 0),
@@ -34,8 +35,8 @@ LAYERS = {
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-ROUTE_METALS = METALS[:5]  # the via rules below hold up to Metal5; TopVia1 is larger
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+ROUTE_METALS = METALS
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 LABEL_DATATYPE = 25
 BOUNDARY = LAYERS["prBoundary"]
 
@@ -48,6 +49,17 @@ VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_IN_METAL = 0.05
 GRID = 0.005
+
+# via from each metal to the one above: size, space, space inside an array of 3 x 3 or more,
+# enclosure by the lower metal and by the upper one (V1 to V4 and TV1 of the design rules)
+VIA_RULES = {
+    "Metal1": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Metal2": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Metal3": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Metal4": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Metal5": (0.42, 0.42, 0.42, 0.10, 0.42),
+}
+METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
 
 
 class KitError(ValueError):

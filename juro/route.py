@@ -1,10 +1,10 @@
 import klayout.db as db
 
 from juro.cell import Cell, Pin
-from juro.kit import METALS, ROUTE_METALS, VIAS, VIA_IN_METAL, VIA_SIZE, VIA_SPACE, pcell_metal, snap
+from juro.kit import METAL_WIDTH, METALS, VIA_RULES, VIAS, pcell_metal, snap
 
 PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
 SIDES = ("left", "right", "bottom", "top")
 PCELL_TERMINALS = ("C", "B", "E")  # the pin labels of npn13G2, in the model's terminal order
 
@@ -49,45 +49,66 @@ class Wiring:
                 box = db.DBox(p.x - half, low.y - half * grow_low, p.x + half, high.y + half * grow_high)
             self.add(layer, box, net, key)
 
-    def via_stack(self, lower: str, upper: str, centre: db.DPoint, size: float, net: str, key: str,
+    def via_stack(self, start: str, end: str, centre: db.DPoint, size: float, net: str, key: str,
                   pin: db.DBox | None = None) -> None:
         """Vias and landing pads from one metal to another at centre.
 
         On a pin narrower than the pad, the pad keeps to the pin's width across it, widened only to
-        the least that one via needs, so that it does not reach towards the device's other metal.
+        the least that the vias need, so that it does not reach towards the device's other metal.
+        Each metal's pad is at least as large as the vias on either side of it and its own width
+        rule need (TopMetal1's is 1.64 um).
         """
-        first, last = sorted((METALS.index(lower), METALS.index(upper)))
+        first, last = sorted((METALS.index(start), METALS.index(end)))
         if first == last:
             return
-        least = VIA_SIZE + 2 * VIA_IN_METAL
-        across_x = across_y = size
-        if pin is not None:
-            if pin.width() < size:
-                across_x = max(pin.width(), least)
-            if pin.height() < size:
-                across_y = max(pin.height(), least)
-        pad = _snapped(db.DBox(centre, centre).enlarged(across_x / 2, across_y / 2))
-        columns = _via_count(pad.width())
-        rows = _via_count(pad.height())
+        pads = {}
         for level in range(first, last + 1):
-            self.add(METALS[level], pad, net, key)
+            metal = METALS[level]
+            least = METAL_WIDTH[metal]
+            if level < last:
+                via, _, _, below, _ = VIA_RULES[metal]
+                least = max(least, via + 2 * below)
+            if level > first:
+                via, _, _, _, above = VIA_RULES[METALS[level - 1]]
+                least = max(least, via + 2 * above)
+            across_x = across_y = max(size, least)
+            if pin is not None:
+                if pin.width() < across_x:
+                    across_x = max(pin.width(), least)
+                if pin.height() < across_y:
+                    across_y = max(pin.height(), least)
+            pads[metal] = _snapped(db.DBox(centre, centre).enlarged(across_x / 2, across_y / 2))
+            self.add(metal, pads[metal], net, key)
         for level in range(first, last):
+            metal = METALS[level]
+            via, space, crowded, below, above = VIA_RULES[metal]
+            room = pads[metal] & pads[METALS[level + 1]]
+            inner_x = room.width() - 2 * max(below, above)
+            inner_y = room.height() - 2 * max(below, above)
+            columns, rows = _via_count(inner_x, via, space), _via_count(inner_y, via, space)
+            if columns >= 3 and rows >= 3:
+                space = crowded
+                columns, rows = _via_count(inner_x, via, space), _via_count(inner_y, via, space)
             for i in range(columns):
                 for j in range(rows):
-                    x = snap(centre.x - _span(columns) / 2 + i * (VIA_SIZE + VIA_SPACE))
-                    y = snap(centre.y - _span(rows) / 2 + j * (VIA_SIZE + VIA_SPACE))
-                    self.top.add(VIAS[METALS[level]], db.DBox(x, y, x + VIA_SIZE, y + VIA_SIZE), net)
+                    x = snap(centre.x - _span(columns, via, space) / 2 + i * (via + space))
+                    y = snap(centre.y - _span(rows, via, space) / 2 + j * (via + space))
+                    self.top.add(VIAS[metal], db.DBox(x, y, x + via, y + via), net)
 
 
 # ROUTES
 
 def draw_route(wiring: Wiring, route, start: Pin, end: Pin, net: str) -> None:
+    """Legs between the ends and the waypoints, each on its own metal, with a via stack where two meet."""
     points = [start.box.center()] + [db.DPoint(x, y) for x, y in route.waypoints] + [end.box.center()]
     last = len(points) - 2
+    size = max(route.width, PAD_MIN)
     for index, (a, b) in enumerate(zip(points, points[1:])):
-        wiring.wire(route.layer, a, b, route.width, net, route.key, (index > 0, index < last))
-    for pin, point in ((start, points[0]), (end, points[-1])):
-        wiring.via_stack(pin.layer, route.layer, point, max(route.width, PAD_MIN), net, route.key, pin.box)
+        wiring.wire(route.layers[index], a, b, route.width, net, route.key, (index > 0, index < last))
+        if index > 0 and route.layers[index] != route.layers[index - 1]:
+            wiring.via_stack(route.layers[index - 1], route.layers[index], a, size, net, route.key)
+    wiring.via_stack(start.layer, route.layers[0], points[0], size, net, route.key, start.box)
+    wiring.via_stack(end.layer, route.layers[-1], points[-1], size, net, route.key, end.box)
 
 
 def draw_trunk(wiring: Wiring, trunk, ends: list[tuple[Pin, float | None]]) -> None:
@@ -177,12 +198,12 @@ def _placed_metal(cell: Cell, trans: db.DCplxTrans, name_of, prefix: str = "") -
     return found
 
 
-def _via_count(length: float) -> int:
-    return max(1, int((length - 2 * VIA_IN_METAL - VIA_SIZE + 1e-9) // (VIA_SIZE + VIA_SPACE)) + 1)
+def _via_count(length: float, via: float, space: float) -> int:
+    return max(1, int((length - via + 1e-9) // (via + space)) + 1)
 
 
-def _span(count: int) -> float:
-    return count * VIA_SIZE + (count - 1) * VIA_SPACE
+def _span(count: int, via: float, space: float) -> float:
+    return count * via + (count - 1) * space
 
 
 def _snapped(box: db.DBox) -> db.DBox:

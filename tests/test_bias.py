@@ -31,10 +31,10 @@ def dc(tmp_path_factory):
 
 def branches(values: dict, code: int) -> dict[str, float]:
     """Supply current of each branch, from node voltages across the cell's resistors."""
-    ptat = values["v(xdut.qbe)"] / R_PTAT
-    ctat = values["v(xdut.sct)"] / R_CTAT
-    dac = values["v(xdut.deo)"] * dac_siemens(code)
-    reference = (values["v(xdut.no)"] - values["v(xdut.na)"]) / R_1K
+    ptat = values["v(xdut.xref.qbe)"] / R_PTAT
+    ctat = values["v(xdut.xref.sct)"] / R_CTAT
+    dac = values["v(xdut.xdac.deo)"] * dac_siemens(code)
+    reference = (values["v(xdut.no)"] - values["v(xdut.xloop.na)"]) / R_1K
     return {
         "ptat core, DAC input, cascode bias, start-up kill, CTAT stack, error device": 8 * ptat,
         "VBB regulator source": 12 * ptat,

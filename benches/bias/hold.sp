@@ -28,40 +28,40 @@ option temp=-40
 op
 let ic = 1e3 * i(vic)
 echo "ic_ma__t_m40 = $&ic"
-let ptat = 1e3 * v(xdut.qbe)
-let ctat = 1e3 * v(xdut.sct)
+let ptat = 1e3 * v(xdut.xref.qbe)
+let ctat = 1e3 * v(xdut.xref.sct)
 echo "ptat_mv__t_m40 = $&ptat"
 echo "ctat_mv__t_m40 = $&ctat"
 option temp=-15
 op
 let ic = 1e3 * i(vic)
 echo "ic_ma__t_m15 = $&ic"
-let ptat = 1e3 * v(xdut.qbe)
-let ctat = 1e3 * v(xdut.sct)
+let ptat = 1e3 * v(xdut.xref.qbe)
+let ctat = 1e3 * v(xdut.xref.sct)
 echo "ptat_mv__t_m15 = $&ptat"
 echo "ctat_mv__t_m15 = $&ctat"
 option temp=27
 op
 let ic = 1e3 * i(vic)
 echo "ic_ma__t_27 = $&ic"
-let ptat = 1e3 * v(xdut.qbe)
-let ctat = 1e3 * v(xdut.sct)
+let ptat = 1e3 * v(xdut.xref.qbe)
+let ctat = 1e3 * v(xdut.xref.sct)
 echo "ptat_mv__t_27 = $&ptat"
 echo "ctat_mv__t_27 = $&ctat"
 option temp=85
 op
 let ic = 1e3 * i(vic)
 echo "ic_ma__t_85 = $&ic"
-let ptat = 1e3 * v(xdut.qbe)
-let ctat = 1e3 * v(xdut.sct)
+let ptat = 1e3 * v(xdut.xref.qbe)
+let ctat = 1e3 * v(xdut.xref.sct)
 echo "ptat_mv__t_85 = $&ptat"
 echo "ctat_mv__t_85 = $&ctat"
 option temp=125
 op
 let ic = 1e3 * i(vic)
 echo "ic_ma__t_125 = $&ic"
-let ptat = 1e3 * v(xdut.qbe)
-let ctat = 1e3 * v(xdut.sct)
+let ptat = 1e3 * v(xdut.xref.qbe)
+let ctat = 1e3 * v(xdut.xref.sct)
 echo "ptat_mv__t_125 = $&ptat"
 echo "ctat_mv__t_125 = $&ctat"
 .endc

@@ -26,14 +26,14 @@ xq1 c1 base 0 0 npn13G2 Nx=10
 * (BBABBBBABBBBABBBBABBBBABB, 1:4) into node A, pmir's DAC input leg C against its diode A, and
 * pctat (ABA, 2:1). The device names hold on the schematic only.
 op
-let pna_in = @n.xdut.xpna.xm3.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm8.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm13.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm18.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm23.nsg13_hv_pmos[ids]
-let pna_out = @n.xdut.xpna.xm1.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm2.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm4.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm5.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm6.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm7.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm9.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm10.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm11.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm12.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm14.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm15.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm16.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm17.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm19.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm20.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm21.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm22.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm24.nsg13_hv_pmos[ids] + @n.xdut.xpna.xm25.nsg13_hv_pmos[ids]
+let pna_in = @n.xdut.xref.xpna.xm3.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm8.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm13.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm18.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm23.nsg13_hv_pmos[ids]
+let pna_out = @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm2.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm4.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm5.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm6.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm7.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm9.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm10.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm11.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm12.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm14.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm15.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm16.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm17.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm19.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm20.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm21.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm22.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm24.nsg13_hv_pmos[ids] + @n.xdut.xref.xpna.xm25.nsg13_hv_pmos[ids]
 let pna = 100 * (pna_out / pna_in / 4 - 1)
-let ptat_in = @n.xdut.xpmir.xm8.nsg13_hv_pmos[ids] + @n.xdut.xpmir.xm9.nsg13_hv_pmos[ids]
-let ptat_out = @n.xdut.xpmir.xm6.nsg13_hv_pmos[ids] + @n.xdut.xpmir.xm11.nsg13_hv_pmos[ids]
+let ptat_in = @n.xdut.xref.xpmir.xm8.nsg13_hv_pmos[ids] + @n.xdut.xref.xpmir.xm9.nsg13_hv_pmos[ids]
+let ptat_out = @n.xdut.xref.xpmir.xm6.nsg13_hv_pmos[ids] + @n.xdut.xref.xpmir.xm11.nsg13_hv_pmos[ids]
 let ptat = 100 * (ptat_out / ptat_in - 1)
-let ctat_in = @n.xdut.xpctat.xm1.nsg13_hv_pmos[ids] + @n.xdut.xpctat.xm3.nsg13_hv_pmos[ids]
-let ctat_out = @n.xdut.xpctat.xm2.nsg13_hv_pmos[ids]
+let ctat_in = @n.xdut.xref.xpctat.xm1.nsg13_hv_pmos[ids] + @n.xdut.xref.xpctat.xm3.nsg13_hv_pmos[ids]
+let ctat_out = @n.xdut.xref.xpctat.xm2.nsg13_hv_pmos[ids]
 let ctat = 100 * (2 * ctat_out / ctat_in - 1)
 echo "ratio_error_pct = $&pna"
 echo "ptat_ratio_error_pct = $&ptat"

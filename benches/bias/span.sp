@@ -41,7 +41,7 @@ xlq1 lc1 lbase 0 0 npn13G2 Nx=10
 
 * TOP OF THE SPAN: a second copy fed with top times the cell's own reference current, which is
 * read across a copy of the cell's 1 kOhm, so that the copy follows the reference over temperature
-bsense ns 0 v = top * (v(xdut.no) - v(xdut.na))
+bsense ns 0 v = top * (v(xdut.no) - v(xdut.xloop.na))
 xr1ks ns nsr 0 rppd w=2u l=7.445u b=0
 vsense nsr 0 0
 ftop vcc tna vsense 1

@@ -51,7 +51,7 @@ let vce1_v = v(c1)
 let ib2_ua = 1e6 * (v(vbb) - v(b2)) / 200
 let overhead_pct = 100 * i(vcc) / i(vcore)
 let room_v = v(vcc) - v(xdut.no)
-let pna_margin_v = @n.xdut.xpna.xm1.nsg13_hv_pmos[vds] - @n.xdut.xpna.xm1.nsg13_hv_pmos[vdss]
+let pna_margin_v = @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vds] - @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vdss]
 let dt1_k = v(xq1.t)
 let dt2_k = v(xq2.t)
 echo "ic_ma = $&ic_ma"

@@ -1,4 +1,4 @@
-# expect: route[0].layer | 'TopMetal1' is not one of Metal1, Metal2, Metal3, Metal4, Metal5
+# expect: ok
 cell = "route_on_topmetal"
 kit = "ihp-sg13g2"
 ports = ["PLUS", "MINUS", "GND"]

@@ -1,0 +1,27 @@
+# expect: ok
+cell = "route_off_the_plate"
+kit = "ihp-sg13g2"
+ports = ["PLUS", "MINUS", "GND"]
+
+[ring]
+net = "GND"
+
+[[instance]]
+name = "left"
+primitive = "cmim_array"
+params = { w = 8.0, l = 8.0 }
+pins = { PLUS = "PLUS", MINUS = "MINUS" }
+
+[[instance]]
+name = "right"
+primitive = "cmim_array"
+params = { w = 8.0, l = 8.0 }
+at = [20, 0]
+pins = { PLUS = "PLUS", MINUS = "MINUS" }
+
+[[route]]
+from = "left.PLUS"
+to = "right.PLUS"
+layer = ["TopMetal1", "Metal3", "TopMetal1"]
+width = 1.64
+waypoints = [[12.0, 4.0], [16.0, 4.0]]

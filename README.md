@@ -58,6 +58,11 @@ layer = "Metal3"
 width = 0.5
 ```
 
+A route may pass through `waypoints`, with one bend in each leg, and `layer` may list one metal
+for each leg (`["TopMetal1", "Metal3", "TopMetal1"]`), with a via stack where two legs meet. Every
+metal from Metal1 to TopMetal1 can be routed, each at no less than its least width (1.64 µm on
+TopMetal1).
+
 A net with many pins is easier to draw as a trunk: one horizontal wire at `y` on `layer`, and a
 vertical drop on `drop` from each pin, with via stacks at both ends of every drop. A pin may name
 the x of its drop after `@`. A `[[pin]]` entry brings a port out to one side of the cell in a
