@@ -60,6 +60,7 @@ VIA_RULES = {
     "Metal5": (0.42, 0.42, 0.42, 0.10, 0.42),
 }
 METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
+METAL_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144, "TopMetal1": 0.0}
 
 
 class KitError(ValueError):

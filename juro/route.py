@@ -1,7 +1,9 @@
+import math
+
 import klayout.db as db
 
 from juro.cell import Cell, Pin
-from juro.kit import METAL_WIDTH, METALS, VIA_RULES, VIAS, pcell_metal, snap
+from juro.kit import GRID, METAL_AREA, METAL_WIDTH, METALS, VIA_RULES, VIAS, pcell_metal, snap
 
 PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
 SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
@@ -77,6 +79,13 @@ class Wiring:
                     across_x = max(pin.width(), least)
                 if pin.height() < across_y:
                     across_y = max(pin.height(), least)
+            # a pad kept thin across a pin grows along it to the metal's least area
+            area = METAL_AREA[metal] + 0.01
+            if across_x * across_y < area:
+                if across_x <= across_y:
+                    across_y = math.ceil(area / across_x / (2 * GRID)) * 2 * GRID
+                else:
+                    across_x = math.ceil(area / across_y / (2 * GRID)) * 2 * GRID
             pads[metal] = _snapped(db.DBox(centre, centre).enlarged(across_x / 2, across_y / 2))
             self.add(metal, pads[metal], net, key)
         for level in range(first, last):

@@ -50,15 +50,19 @@ def guard_ring(inner: db.DBox, width: float = 0.6) -> Cell:
 
 
 def _contact_row(start: float, end: float) -> list[float]:
-    """Left edges of contacts spread evenly between start and end, at least minimum space apart."""
-    length = end - start
-    if length < CONT_SIZE:
+    """Left edges of contacts spread evenly between start and end, at least minimum space apart.
+
+    The step is counted in whole grid units, so that no contact moves when snapped and no pair
+    ends up nearer than the rule.
+    """
+    grid = round(1 / 0.005)
+    length = round((end - start) * grid)
+    size, least = round(CONT_SIZE * grid), round((CONT_SIZE + CONT_SPACE) * grid)
+    if length < size:
         return []
-    count = math.floor((length - CONT_SIZE) / (CONT_SIZE + CONT_SPACE) + 1e-9) + 1
+    count = (length - size) // least + 1
     if count == 1:
-        return [snap(start + (length - CONT_SIZE) / 2)]
-    step = (length - CONT_SIZE) / (count - 1)
-    # snapping may pull two contacts closer than the rule, so round the step down to the grid
-    step = math.floor(step / 0.005 + 1e-9) * 0.005
-    offset = (length - CONT_SIZE - step * (count - 1)) / 2
-    return [snap(start + offset + index * step) for index in range(count)]
+        return [snap(start + (length - size) / 2 / grid)]
+    step = (length - size) // (count - 1)
+    first = round(start * grid) + (length - size - step * (count - 1)) // 2
+    return [snap((first + index * step) / grid) for index in range(count)]

@@ -12,6 +12,7 @@ MOS = {
     "sg13_hv_nmos": {"pcell": "nmosHV", "w_min": 0.30, "l_min": 0.45, "kind": "hvn"},
     "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40, "kind": "hvp"},
 }
+M1_AREA_MIN = 0.095  # M1.d is 0.09 um2, with room for the grid
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
 STUB_WIDTH = 0.29
@@ -202,7 +203,9 @@ def _mos_row(
     # GATE RAIL
     active = [x for x, letter in slots if letter != " "]
     first, last = active[0], active[-1]
-    rail = db.DBox(gate.center().x + first - 0.15, gate_row.bottom, gate.center().x + last + 0.15, gate_row.top)
+    # one unit's rail would be 0.30 x 0.26 um, under Metal1's least area (M1.d, 0.09 um2)
+    reach = max(0.15, (M1_AREA_MIN / gate_row.height() - (last - first)) / 2)
+    rail = db.DBox(gate.center().x + first - reach, gate_row.bottom, gate.center().x + last + reach, gate_row.top)
     cell.add("Metal1", rail, "G")
     cell.pins.append(Pin("G", "Metal1", rail))
 
