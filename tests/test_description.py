@@ -63,3 +63,15 @@ def test_reserved_port_stays_in_the_netlist_and_out_of_the_lef(tmp_path):
     netlist = (tmp_path / "spice" / "reserved_port_kept.spice").read_text()
     assert ".subckt reserved_port_kept C B E GND SPARE" in netlist
     assert "PIN SPARE" not in (tmp_path / "lef" / "reserved_port_kept.lef").read_text()
+
+
+def test_via_pads_on_thin_pins_meet_each_metal_area(tmp_path):
+    import klayout.db as db
+
+    assert main(["build", str(CASES / "trunk_pair.toml"), "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "trunk_pair.gds"))
+    top = layout.cell("trunk_pair")
+    for number, least in ((10, 0.144), (30, 0.144)):
+        region = db.Region(top.shapes(layout.layer(number, 0))).merged()
+        assert min(polygon.area() for polygon in region.each()) * 1e-6 >= least

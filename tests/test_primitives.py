@@ -61,3 +61,22 @@ def test_cmim_array_value_counts_every_unit():
     cell = cmim_array(w=8.11, l=8.11, rows=2, columns=3)
     assert len(cell.devices) == 6
     assert cell.values["capacitance_f"] == pytest.approx(6 * (1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11))
+
+
+def test_one_unit_gate_rail_meets_metal1_area():
+    from juro.primitives.mirror_array import mos_array
+
+    for unit, w, l in (("sg13_lv_nmos", 0.5, 0.13), ("sg13_hv_nmos", 1.0, 1.0)):
+        rail = next(pin.box for pin in mos_array(unit=unit, w=w, l=l, devices=1).pins if pin.net == "G")
+        assert rail.area() >= 0.09
+
+
+@pytest.mark.parametrize("length", [3.0, 7.77, 12.345, 25.005, 61.78])
+def test_ring_contacts_keep_their_spacing_at_every_offset(length):
+    from juro.primitives.guard_ring import _contact_row
+
+    for offset in range(400):
+        start = offset * 0.005 + 0.0025
+        lefts = _contact_row(start, start + length)
+        assert min(b - a for a, b in zip(lefts, lefts[1:])) >= 0.34 - 1e-9
+        assert lefts[0] >= start - 0.0025 - 1e-9 and lefts[-1] + 0.16 <= start + length + 0.0025 + 1e-9
