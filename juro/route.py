@@ -7,6 +7,9 @@ from juro.kit import GRID, METAL_AREA, METAL_WIDTH, METALS, VIA_RULES, VIAS, pce
 
 PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
 SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
+# wider spacing where either wire is wider than the second value and both run side by side for
+# more than the third (M1.e and Mn.e)
+WIDE_SPACE = {"Metal1": (0.22, 0.3, 1.0), **{metal: (0.24, 0.39, 1.0) for metal in ("Metal2", "Metal3", "Metal4", "Metal5")}}
 SIDES = ("left", "right", "bottom", "top")
 PCELL_TERMINALS = ("C", "B", "E")  # the pin labels of npn13G2, in the model's terminal order
 
@@ -172,12 +175,26 @@ def check_wiring(wiring: Wiring) -> None:
     for layer, box, net, key in wiring.pieces:
         if layer not in SPACE:
             continue
-        reach = box.enlarged(SPACE[layer] - 1e-6, SPACE[layer] - 1e-6)
+        widest = SPACE[layer] if layer not in WIDE_SPACE else WIDE_SPACE[layer][0]
+        reach = box.enlarged(widest - 1e-6, widest - 1e-6)
         for other, other_net in shapes[layer]:
-            if other_net != net and reach.overlaps(other):
+            if other_net == net or not reach.overlaps(other):
+                continue
+            space = _space(layer, box, other)
+            if box.enlarged(space - 1e-6, space - 1e-6).overlaps(other):
                 raise RouteError(key, f"its {layer} at ({box.center().x:.3f}, {box.center().y:.3f}) comes within "
-                                      f"{SPACE[layer]} um of net {other_net}")
+                                      f"{space} um of net {other_net}")
         shapes[layer].append((box, net))
+
+
+def _space(layer: str, box: db.DBox, other: db.DBox) -> float:
+    if layer not in WIDE_SPACE:
+        return SPACE[layer]
+    space, width, run = WIDE_SPACE[layer]
+    wide = max(min(box.width(), box.height()), min(other.width(), other.height())) > width
+    side_by_side = max(min(box.right, other.right) - max(box.left, other.left),
+                       min(box.top, other.top) - max(box.bottom, other.bottom)) > run
+    return space if wide and side_by_side else SPACE[layer]
 
 
 def _placed_metal(cell: Cell, trans: db.DCplxTrans, name_of, prefix: str = "") -> list:

@@ -25,11 +25,11 @@ pins = { C = "C", B = "B", E = "E", SUB = "GND" }
 from = "left.E"
 to = "right.E"
 layer = "Metal3"
-width = 0.5
+width = 0.3
 
 [[route]]
 from = "left.C"
 to = "right.C"
 layer = "Metal3"
-width = 0.5
-waypoints = [[3, 1.13], [3, 0.695], [7, 0.695], [7, 1.13]]
+width = 0.3
+waypoints = [[3, 1.13], [3, 0.495], [7, 0.495], [7, 1.13]]

@@ -1,4 +1,4 @@
-# expect: route[0] | comes within 0.18 um of net B
+# expect: route[0] | comes within 0.22 um of net B
 cell = "route_over_device"
 kit = "ihp-sg13g2"
 ports = ["C", "B", "E", "GND"]

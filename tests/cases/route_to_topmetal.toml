@@ -1,4 +1,4 @@
-# expect: route[0] | comes within 0.21 um of net MINUS
+# expect: route[0] | comes within 0.24 um of net MINUS
 cell = "route_to_topmetal"
 kit = "ihp-sg13g2"
 ports = ["PLUS", "MINUS", "GND"]

@@ -87,7 +87,8 @@ width = 0.8
 
 Routes, trunks and edge pins are drawn by juro/route.py. Each wire is held against the metal of
 the placed cells (the PCells' own metal included) and against the wires drawn before it, and the
-build stops with the file, the route or trunk and the net it comes within the metal's spacing of.
+build stops with the file, the route or trunk and the net it comes within the metal's spacing of
+(the wide-metal spacing where either wire is wide and both run side by side for over 1 µm).
 
 A port listed under `reserved` may stay unconnected until a later part of the cell uses it; it
 is kept in the netlist's port list and left out of the LEF.
