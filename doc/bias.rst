@@ -157,7 +157,7 @@ stays near 2.4 % of I_C.
        switched by sg13_lv_nmos units on TRIM[5:0], hv NMOS cascode mnd
      - I_DAC = 104 µA at code 23 (typ); see Trim DAC below
    * - mirror into node A
-     - hv PMOS pna, pattern BBABBBBABBBBABBBBABBBBABB of 40/0.5 µm units (1:4), then the 1 kΩ
+     - hv PMOS pna, pattern BBABBBBABBBBABBBBABBBBABB of 36/0.5 µm units (1:4), then the 1 kΩ
      - I_REF = 4 × I_DAC
    * - loop
      - QB1, QB2, QB3, RB, the 200 fF cap_cmim at node A
@@ -212,7 +212,8 @@ Reference path
 At 17 mA the slow corner needs I_REF of about 0.71 mA, and node A sits near 1.7 V, so the 1 kΩ
 takes the mirror's output to about 2.4 V at 2.97 V. The mirror into node A is therefore a wide,
 short hv PMOS with 20 output units of 40/0.5 µm. On commit be979c2 it had a ratio of 1:10; the
-DAC of this commit runs it at 1:4 with the same output units (see Trim DAC). In a separate run of
+DAC runs it at 1:4 with the same number of output units, now 36 µm wide (see Trim DAC and
+Layout). In a separate run of
 benches/core/sp_bias.sp on commit be979c2, at slow and 2.97 V, trimmed to 17 mA at 27 °C and then
 run at each temperature, the output units of pna sit well in saturation:
 
@@ -250,7 +251,7 @@ CTAT current, whose share was set by simulating the whole cell. On commit be979c
 segment, the cell drifted by 2.04 % at most from −40 to 125 °C (hold.drift_pct of that sign-off
 run, fast at 2.97 V), against 1.99 % before the change of target and VBB. The table below is from
 that run. With the DAC, every corner is trimmed to 17 mA and the drift from the 27 °C current is
-at most 2.63 % (hold.drift_pct in this commit's sign-off run); the error against the target is
+at most 2.62 % (hold.drift_pct in this commit's sign-off run); the error against the target is
 in Trimmed code and hold.
 
 .. list-table::
@@ -377,55 +378,55 @@ Q1's collector current at 3.3 V and 27 °C against the code (trim bench in the s
      - 56
      - 63
    * - typ
-     - 11.32
-     - 13.52
-     - 15.42
-     - 17.11
-     - 18.64
-     - 20.05
-     - 21.35
-     - 22.57
-     - 23.58
+     - 11.30
+     - 13.51
+     - 15.41
+     - 17.10
+     - 18.63
+     - 20.04
+     - 21.34
+     - 22.56
+     - 23.57
    * - slow
-     - 8.15
-     - 9.81
-     - 11.25
-     - 12.53
+     - 8.14
+     - 9.80
+     - 11.24
+     - 12.52
      - 13.69
-     - 14.77
-     - 15.77
+     - 14.76
+     - 15.76
      - 16.70
      - 17.47
    * - fast
-     - 16.22
-     - 19.26
-     - 21.87
-     - 24.16
-     - 26.24
-     - 28.14
-     - 29.89
-     - 31.52
-     - 32.87
+     - 16.20
+     - 19.24
+     - 21.85
+     - 24.15
+     - 26.22
+     - 28.12
+     - 29.88
+     - 31.51
+     - 32.85
    * - hbt_fast_res_slow
-     - 13.88
-     - 16.53
-     - 18.80
-     - 20.80
-     - 22.61
-     - 24.25
-     - 25.77
-     - 27.18
-     - 28.34
+     - 13.86
+     - 16.52
+     - 18.79
+     - 20.79
+     - 22.59
+     - 24.24
+     - 25.76
+     - 27.17
+     - 28.33
    * - hbt_slow_res_fast
-     - 9.66
-     - 11.60
-     - 13.29
-     - 14.79
-     - 16.17
-     - 17.43
-     - 18.61
-     - 19.72
-     - 20.64
+     - 9.65
+     - 11.59
+     - 13.28
+     - 14.78
+     - 16.16
+     - 17.42
+     - 18.60
+     - 19.71
+     - 20.63
 
 All currents are in mA. The range rows, judged from the centre code 32, hold at every corner and
 supply: at least 38.1 % down (fast, 3.63 V) and 25.2 % up (fast, 2.97 V). The largest step is
@@ -478,28 +479,28 @@ ic_hold, at most 5 %), from the hold bench in the sign-off run:
      - 3.3 V
      - 3.63 V
    * - typ
-     - 24: 0.59 %
-     - 23: 0.53 %
-     - 22: 0.78 %
+     - 25: 1.72 %
+     - 24: 1.63 %
+     - 22: 0.68 %
    * - slow
-     - 61: 2.60 %
-     - 59: 2.64 %
-     - 57: 2.61 %
+     - 61: 2.59 %
+     - 59: 2.60 %
+     - 57: 2.55 %
    * - fast
-     - 3: 3.19 %
-     - 2: 2.57 %
-     - 1: 2.08 %
+     - 3: 3.13 %
+     - 2: 2.47 %
+     - 1: 1.94 %
    * - hbt_fast_res_slow
-     - 10: 1.50 %
-     - 10: 3.06 %
-     - 9: 3.18 %
+     - 10: 1.45 %
+     - 10: 2.99 %
+     - 9: 3.06 %
    * - hbt_slow_res_fast
-     - 39: 2.16 %
-     - 37: 1.66 %
-     - 36: 2.07 %
+     - 39: 2.14 %
+     - 37: 1.60 %
+     - 36: 1.98 %
 
 The error is the sum of the drift of the trimmed cell and the trimming error, which is at most
-half a step (1.3 % near code 0). The worst, 3.19 %, is at the fast corner, where the code sits near
+half a step (1.3 % near code 0). The worst, 3.13 %, is at the fast corner, where the code sits near
 the bottom of the range and the steps are largest. tests/test_post_hold.py checks the hold figure
 at typ and 3.3 V against the trim bench of the same run, a second simulation: the code chosen is
 the one nearest the target in the trim bench's table, at the same current.
@@ -517,8 +518,8 @@ From the dc bench in the sign-off run (row bias_overhead, at most 10 %):
      - 3.3 V
      - 3.63 V
    * - typ
-     - 5.47 %
-     - 5.47 %
+     - 5.46 %
+     - 5.46 %
      - 5.43 %
    * - slow
      - 8.20 %
@@ -534,7 +535,7 @@ From the dc bench in the sign-off run (row bias_overhead, at most 10 %):
      - 3.35 %
    * - hbt_slow_res_fast
      - 8.56 %
-     - 8.55 %
+     - 8.56 %
      - 8.48 %
 
 Monte Carlo
@@ -543,16 +544,16 @@ Monte Carlo
 The trim and mirror benches run in 30 fixed-seed mismatch samples at typ (sign-off run):
 
 - The code stays monotonic in every sample (row trim_monotonic). The smallest step in any sample
-  is 0.59 %, the largest 2.74 %, and the ranges are at least 38.5 % down and 25.7 % up.
+  is 0.59 %, the largest 2.69 %, and the ranges are at least 38.6 % down and 25.9 % up.
 - The mismatch of the loop's VBEs moves I_C a long way at a fixed code: 18.51 mA mean and
-  1.53 mA standard deviation (8.3 %) at code 32. The search trims it out at typ, where the chosen
+  1.47 mA standard deviation (7.8 %) at code 32. The search trims it out at typ, where the chosen
   codes span 12 to 40, but the DAC keeps only about two codes of margin at the slow and fast
   corners. A sample more than about 1 % off at those corners would not trim to the target. The
   specification runs mismatch at typ only, so no row sees this, and it is a limit of the design.
-- The mirror into node A (stretch row mirror_matching) has a mean ratio error of +2.52 % and a
-  standard deviation of 1.14 %. The mean comes from the unequal VDS of its input and output units,
-  and the row's figure is 5.94 % against 3 %, unmet. The PTAT mirror's DAC input leg and the CTAT
-  mirror measure 0.59 % and 0.71 % standard deviation.
+- The mirror into node A (stretch row mirror_matching) has a mean ratio error of +2.71 % and a
+  standard deviation of 0.71 %. The mean comes from the unequal VDS of its input and output units,
+  and the row's figure is 4.83 % against 3 %, unmet. The PTAT mirror's DAC input leg and the CTAT
+  mirror measure 0.59 % and 1.01 % standard deviation.
 
 Faults
 ~~~~~~
@@ -560,9 +561,9 @@ Faults
 Both faults of the bias cell run in the sign-off run, on the schematic:
 
 - mirror_halved (tests/faults/mirror_halved.patch, the mirror into node A at 1:2) fails ic_hold at
-  typ, slow and hbt_slow_res_fast at every supply, up to 34.5 % (slow, 2.97 V), where the top code
-  cannot make up the lost half. At fast and hbt_fast_res_slow it is trimmed back (codes 28 to 48)
-  and holds within 3.1 %, so it is not caught there, as finding 10 of the review expected.
+  typ, slow and hbt_slow_res_fast at every supply, up to 34.6 % (slow, 2.97 V), where the top code
+  cannot make up the lost half. At fast and hbt_fast_res_slow it is trimmed back and holds within
+  5 %, so it is not caught there, as finding 10 of the review expected.
 - trim_bits_reversed (tests/faults/trim_bits_reversed.patch, TRIM[0] on the largest leg) fails
   trim_monotonic in all 30 samples.
 
@@ -632,11 +633,11 @@ Start-up
 The startup bench ramps VCC and the core's supply from 0 V in 10 ns and in 10 µs and reads Q1's
 current 5 µs after the ramp ends. The sign-off run covers −40 °C (fast and hbt_fast_res_slow) and
 125 °C (slow and hbt_slow_res_fast) at 2.97 and 3.63 V, and typ at 27 °C. The largest difference
-from the operating point at the trimmed code is 0.0014 % (fast, 3.63 V), against the row's 2 %. The
+from the operating point at the trimmed code is 0.001 % (fast, 2.97 V), against the row's 2 %. The
 1 pF between VCC and the PTAT mirror's gates keeps those gates at VCC during a fast ramp. The
-transients need Gear integration, the KLU solver and a 1 ns step limit: with the default solver or
-longer steps the solver stopped at a time step too small in the HBT model at some corners while the
-loop snaps on.
+transients need Gear integration, the KLU solver, 1 fF from every node to ground and a 1 ns step
+limit on the fast ramp: without them the solver stopped at a time step too small in the HBT model
+at some corners while the loop snaps on.
 
 Span of the trim DAC
 --------------------
@@ -678,11 +679,60 @@ The DAC must therefore move I_REF from 0.558 to 1.654 of its centre value, a rat
 before margin. The local exponent of the loop at the target lies between 0.625 and 0.640. The
 span bench now holds the cell at code 32.
 
+Layout
+------
+
+juro_bias is assembled from three sub-cells, each laid out whole by the compiler inside its own
+substrate ring, DRC and LVS clean on its own and extracted with wire resistance in the
+primitives sign-off run (``signoff run signoff/primitives.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sub-cell
+     - contents
+     - size
+     - devices
+     - wiring
+   * - juro_bias_ref
+     - PTAT core, cascode bias, start-up, CTAT branch, the PTAT and CTAT mirrors and the mirror
+       into node A
+     - 134.3 × 76.7 µm
+     - 97
+     - 512 fF
+   * - juro_bias_dac
+     - QDI with its degeneration, QDO, the cascode mnd, the seven legs and their switches
+     - 61.8 × 79.5 µm
+     - 133
+     - 339 fF
+   * - juro_bias_loop
+     - QB1 to QB3, RB, the 200 fF at node A, the 1 kΩ, and the VBB regulator
+     - 108.1 × 59.2 µm
+     - 75
+     - 270 fF
+
+The ports sit on the sides that face each other: the reference cell's DIN, VCAS and PN on its
+bottom edge above the DAC, its NO, PG and K on its right edge towards the loop, and the loop's
+VBB and BASE on its right edge towards the core. Matching is placed as follows:
+
+- QA and QB stand side by side in the same orientation, with R_PTAT next to QB's emitter; the
+  PMOS mirrors keep their common-centroid rows whole.
+- The DAC's seven legs stand in one row with the large legs in the middle, each with its dummies,
+  and each leg's switch units sit at its grounded end; DEO runs on a 1 µm Metal3 trunk over the
+  legs.
+- QB1 to QB3 stand side by side with the 200 fF next to QB2; QB1's emitter reaches RB and BASE on
+  0.8 µm Metal2, and VBB runs on a 1 µm Metal3 trunk.
+
+The mirror into node A now has 36 µm units (20 output units, 720 µm in all), where the schematic
+had 40 µm: the kit's latch-up rule LU.a wants every point of P+ Activ within 20 µm of a well tie,
+and a 40 µm unit is too tall for ties at both ends. Units taller than 18 µm get a second tie under
+their pads, joined to the first past the row's end.
+
 Not done yet
 ------------
 
-- The cell has no layout yet. Its placement description places the primitives on a coarse grid
-  without routes, only so that the netlister writes the schematic.
+- juro_bias places its three sub-cells apart without routes between them, and is judged on the
+  schematic until the next issue assembles it.
 - The mirror bench reads the units of the mirrors by their names in the schematic, which the
   extracted netlist will not keep.
 - Gmax at 160 GHz has no margin at 17 mA on the schematic (8.00 dB). The unit core's own benches

@@ -52,7 +52,7 @@ Findings of the plan review
      - the trim and hold benches in ``signoff run signoff/bias.toml``, on the schematic: the 6-bit
        DAC of parallel rppd legs spans 38 % down and 25 % up from code 32 at every corner and
        supply, its largest step is 2.76 % of I_C (slow, 2.97 V), it stays monotonic in all 30
-       mismatch samples, and every corner and supply trims to within 3.19 % of 17 mA from −40 to
+       mismatch samples, and every corner and supply trims to within 3.13 % of 17 mA from −40 to
        125 °C (doc/bias.rst)
    * - 4
      - The temperature hold does not close while VCE1 follows VCC
@@ -62,7 +62,7 @@ Findings of the plan review
      - the span study shows the loop's drift at fixed I_REF equal at 2.97 and 3.63 V within
        0.3 %; the hold bench in ``signoff run signoff/bias.toml`` gives at most 2.04 % drift of
        the whole cell at its centre segment on commit be979c2, with VCE1 set by the cell's own
-       VBB; with the DAC and the trim search, the hold bench gives at most 3.19 % against the
+       VBB; with the DAC and the trim search, the hold bench gives at most 3.13 % against the
        target (fast, 2.97 V)
    * - 5
      - Gmax at 160 GHz is below 8 dB at the slow corner before extraction
@@ -152,8 +152,8 @@ part of the bias cell (doc/bias.rst), and every figure is from its runs on the s
      - high
      - fix 11 first, then the PTAT share set again by simulation at the new target
      - the hold bench at the centre segment on commit be979c2: 1.72 % at slow, 2.97 V and 2.04 %
-       at worst over all corners. With the DAC, the trimmed hold (row ic_hold) is at most 2.64 %
-       at slow and 3.19 % over all corners
+       at worst over all corners. With the DAC, the trimmed hold (row ic_hold) is at most 2.60 %
+       at slow and 3.13 % over all corners
    * - 13
      - VBB sags under the larger base currents, so VCE1 falls and the gain is lost
      - hbt_slow_res_fast, 2.97 V, 125 °C: VBB 1.661 V and VCE1 0.796 V at 22.4 mA; Gmax 6.76 dB

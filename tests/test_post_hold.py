@@ -19,13 +19,13 @@ def full(**changes):
 
 
 def test_recorded_run_matches_hand_calculation():
-    # typ, 3.3 V, trimmed to code 23: 16.9095 mA at 27 degC, 17.084 mA at 125 degC, target 17 mA
+    # typ, 3.3 V, trimmed to code 24: 17.0998 mA at 27 degC, 17.2767 mA at 125 degC, target 17 mA
     currents = read_currents(RECORDED)
     value, where = error_pct(currents, read_single(RECORDED, TARGET, "target_ma"))
-    assert where == 27
-    assert value == pytest.approx(100 * (1 - 16.9095 / 17), rel=1e-9)
+    assert where == 125
+    assert value == pytest.approx(100 * (17.2767 / 17 - 1), rel=1e-9)
     drift, _ = drift_pct(currents)
-    assert drift == pytest.approx(100 * (17.084 / 16.9095 - 1), rel=1e-9)
+    assert drift == pytest.approx(100 * (17.2767 / 17.0998 - 1), rel=1e-9)
 
 
 def test_trim_search_agrees_with_the_trim_bench():
@@ -102,4 +102,4 @@ def test_command(tmp_path, capsys):
     path.write_text(RECORDED)
     assert main([str(path)]) == 0
     out = capsys.readouterr().out
-    assert "ic_error_pct = 0.532" in out and "code 23" in out
+    assert "ic_error_pct = 1.62" in out and "code 24" in out

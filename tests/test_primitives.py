@@ -80,3 +80,15 @@ def test_ring_contacts_keep_their_spacing_at_every_offset(length):
         lefts = _contact_row(start, start + length)
         assert min(b - a for a, b in zip(lefts, lefts[1:])) >= 0.34 - 1e-9
         assert lefts[0] >= start - 0.0025 - 1e-9 and lefts[-1] + 0.16 <= start + length + 0.0025 + 1e-9
+
+
+@pytest.mark.parametrize("w, ties", [(18.0, 1), (18.5, 2), (36.0, 2)])
+def test_tall_pmos_units_get_a_tie_below_as_well(w, ties):
+    cell = mirror_array(unit="sg13_hv_pmos", pattern="ABBA", ratio="1:1", w=w, l=0.5)
+    taps = sorted((pin.box for pin in cell.pins if pin.net == "NW"), key=lambda box: box.bottom)
+    assert len(taps) == ties
+    # LU.a: every point of the units' P+ Activ, from y = 0 to w, within 20 um of a tie
+    def reach(y):
+        return min(max(box.bottom - y, y - box.top, 0.0) for box in taps)
+
+    assert max(reach(step * w / 100) for step in range(101)) < 20.0

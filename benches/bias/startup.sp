@@ -22,10 +22,10 @@ xrbb vbb b2 0 rppd w=2u l=1.275u b=0
 vic e2 c1 0
 xq1 c1 base 0 0 npn13G2 Nx=10
 
-* Gear integration, the KLU solver and a 1 ns step limit on the fast ramp (10 ns on the slow one):
-* without them the transient stalled at some corners while the loop snaps on, with a time step
-* too small in the HBT model
-.option method=gear klu
+* Gear integration, the KLU solver, 1 fF from every node to ground and a 1 ns step limit on the
+* fast ramp (10 ns on the slow one): without them the transient stalled at some corners while the
+* loop snaps on, with a time step too small in the HBT model
+.option method=gear klu cshunt=1e-15
 
 .control
 * each analysis opens a plot of its own, so each result is kept in a variable at once

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from juro.cell import Cell, Device, ParameterError, Pin, check_count
@@ -13,6 +15,7 @@ MOS = {
     "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40, "kind": "hvp"},
 }
 M1_AREA_MIN = 0.095  # M1.d is 0.09 um2, with room for the grid
+TAP_REACH = 18.0  # the tallest unit that one tie above the gate rail keeps within LU.a
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
 STUB_WIDTH = 0.29
@@ -204,7 +207,7 @@ def _mos_row(
     active = [x for x, letter in slots if letter != " "]
     first, last = active[0], active[-1]
     # one unit's rail would be 0.30 x 0.26 um, under Metal1's least area (M1.d, 0.09 um2)
-    reach = max(0.15, (M1_AREA_MIN / gate_row.height() - (last - first)) / 2)
+    reach = max(0.15, math.ceil((M1_AREA_MIN / gate_row.height() - (last - first)) / 2 / 0.005) * 0.005)
     rail = db.DBox(gate.center().x + first - reach, gate_row.bottom, gate.center().x + last + reach, gate_row.top)
     cell.add("Metal1", rail, "G")
     cell.pins.append(Pin("G", "Metal1", rail))
@@ -218,23 +221,35 @@ def _mos_row(
     outline = geometry.bbox.dup()
     outline.right += slots[-1][0]
     if pmos:
-        outline += _well_tap(cell, outline, gate_row.top + 0.4, slots[-1][0] + activ_width)
+        right = slots[-1][0] + activ_width
+        outline += _well_tap(cell, outline, gate_row.top + 0.4, right, pad_bottom - 0.4 if w > TAP_REACH else None)
     elif unit == "sg13_hv_nmos":
         cell.add("ThickGateOx", outline)
     cell.boundary = outline
     return cell
 
 
-def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float) -> db.DBox:
-    """NWell and thick oxide over the whole row, with an n+ tap strip above the gate rail."""
-    tap = db.DBox(0, bottom, right, bottom + 0.6)
-    cell.add("Activ", tap, "NW")
-    cell.add("Metal1", tap, "NW")
-    cell.pins.append(Pin("NW", "Metal1", tap))
-    inset = (tap.height() - CONT_SIZE) / 2
-    for x in _contact_row(tap.left + 0.07, tap.right - 0.07):
-        cell.add("Cont", db.DBox(x, tap.bottom + inset, x + CONT_SIZE, tap.bottom + inset + CONT_SIZE))
-    well = db.DBox(outline.left, outline.bottom, outline.right, tap.top + 0.62)
+def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float, below: float | None = None) -> db.DBox:
+    """NWell and thick oxide over the whole row, with an n+ tap strip above the gate rail.
+
+    Units taller than TAP_REACH get a second strip under their source and drain pads, joined to
+    the first by a Metal1 column past the row's end, because LU.a wants every point of P+ Activ
+    within 20 um of a tie.
+    """
+    taps = [db.DBox(0, bottom, right, bottom + 0.6)]
+    if below is not None:
+        taps = [db.DBox(0, bottom, right + 0.9, bottom + 0.6), db.DBox(0, below - 0.6, right + 0.9, below)]
+        column = db.DBox(right + 0.3, taps[1].bottom, right + 0.9, taps[0].top)
+        cell.add("Metal1", column, "NW")
+    for tap in taps:
+        cell.add("Activ", tap, "NW")
+        cell.add("Metal1", tap, "NW")
+        cell.pins.append(Pin("NW", "Metal1", tap))
+        inset = (tap.height() - CONT_SIZE) / 2
+        for x in _contact_row(tap.left + 0.07, tap.right - 0.07):
+            cell.add("Cont", db.DBox(x, tap.bottom + inset, x + CONT_SIZE, tap.bottom + inset + CONT_SIZE))
+    well = db.DBox(outline.left, min(outline.bottom, taps[-1].bottom - 0.62), max(outline.right, taps[0].right + 0.62),
+                   taps[0].top + 0.62)
     cell.add("ThickGateOx", well)
     cell.add("NWell", well, "NW")
     return well
