@@ -189,7 +189,7 @@ From the VBB run, at the trimmed code, with the core pair, CBB and its 3 pH retu
    * - impedance at 1 kHz
      - 0.55 to 9.3 Ω (slow, 2.97 V)
    * - highest impedance, near 30 to 50 MHz
-     - 454 to 1701 Ω (slow, 2.97 V), the follower's own 1/gm above the loop's bandwidth
+     - 454 to 1700 Ω (slow, 2.97 V), the follower's own 1/gm above the loop's bandwidth
    * - shift for 100 µA pushed in, 390 ns after the edge
      - at most 0.69 mV
    * - spike at the 1 ns edge
