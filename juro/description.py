@@ -145,24 +145,13 @@ def read(path) -> Description:
         instances.append(_instance(table, f"instance[{index}]", fail))
     if not instances:
         raise fail("instance", "the cell places nothing")
-    names = [instance.name for instance in instances]
-    for name in names:
-        if names.count(name) > 1:
-            raise fail("instance", f"the name '{name}' is used twice")
+    _once([instance.name for instance in instances], "instance", "the name '{}' is used twice", fail)
 
-    routes = []
-    for index, table in enumerate(_tables(data, "route", fail)):
-        routes.append(_route(table, f"route[{index}]", fail))
+    routes = [_route(table, f"route[{index}]", fail) for index, table in enumerate(_tables(data, "route", fail))]
     trunks = [_trunk(table, f"trunk[{index}]", fail) for index, table in enumerate(_tables(data, "trunk", fail))]
-    nets = [trunk.net for trunk in trunks]
-    for net in nets:
-        if nets.count(net) > 1:
-            raise fail("trunk", f"net {net} has two trunks")
+    _once([trunk.net for trunk in trunks], "trunk", "net {} has two trunks", fail)
     pins = [_edge_pin(table, f"pin[{index}]", ports, fail) for index, table in enumerate(_tables(data, "pin", fail))]
-    named = [pin.port for pin in pins]
-    for port in named:
-        if named.count(port) > 1:
-            raise fail("pin", f"port {port} is brought to the edge twice")
+    _once([pin.port for pin in pins], "pin", "port {} is brought to the edge twice", fail)
     return Description(path, cell, kit, ports, reserved, ring, instances, routes, trunks, pins)
 
 
@@ -287,6 +276,12 @@ def _edge_pin(table: dict, key: str, ports: list[str], fail) -> EdgePin:
     if side not in SIDES:
         raise fail(f"{key}.side", f"'{side}' is not one of {', '.join(SIDES)}")
     return EdgePin(port, start, layer, side, width, key)
+
+
+def _once(values: list, key: str, reason: str, fail) -> None:
+    for value in values:
+        if values.count(value) > 1:
+            raise fail(key, reason.format(value))
 
 
 def _known(table: dict, keys: set, where: str, fail) -> None:
