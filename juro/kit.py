@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -91,7 +93,17 @@ def pcell_library():
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes some modules, preprocessed, under a fixed name in the temp folder
+    # and deletes them once imported, so two builds at once can delete each other's. Each build
+    # imports it from a temp folder of its own.
+    private = tempfile.mkdtemp(prefix="juro_pcells_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
