@@ -203,7 +203,8 @@ def _route_end(description, placed, key: str, end: str) -> tuple[str, Pin]:
     placement = placed.get(name)
     if placement is None:
         raise description.error(key, f"no instance {name} for the pin {end}")
-    pins = [pin for pin in placement.cell.pins if pin.net == pin_name]
+    # a placed cell's port is reached where that cell brings it to its edge
+    pins = sorted((pin for pin in placement.cell.pins if pin.net == pin_name), key=lambda pin: not pin.edge)
     if not pins:
         raise description.error(key, f"{name} has no pin {pin_name} on metal")
     pin = pins[0]
