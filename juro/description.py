@@ -106,9 +106,7 @@ def read(path) -> Description:
         return DescriptionError(path, key, reason)
 
     _known(data, TOP_KEYS, "", fail)
-    cell = _text(data, "cell", "cell", fail)
-    if not NAME.match(cell):
-        raise fail("cell", f"'{cell}' is not a cell name")
+    cell = _name(data, "cell", "cell", "a cell name", fail)
     kit = _text(data, "kit", "kit", fail)
     try:
         check_kit(kit)
@@ -157,9 +155,7 @@ def read(path) -> Description:
 
 def _instance(table: dict, key: str, fail) -> Instance:
     _known(table, INSTANCE_KEYS, key, fail)
-    name = _text(table, "name", f"{key}.name", fail)
-    if not NAME.match(name):
-        raise fail(f"{key}.name", f"'{name}' is not an instance name")
+    name = _name(table, "name", f"{key}.name", "an instance name", fail)
     key = f"instance.{name}"
     primitive = table.get("primitive", "")
     cell = table.get("cell", "")
@@ -177,10 +173,8 @@ def _instance(table: dict, key: str, fail) -> Instance:
         raise fail(f"{key}.at", "must be [x, y] in um")
     _reach(at, f"{key}.at", fail)
     for param, value in params.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            raise fail(f"{key}.params.{param}", f"{value!r} is not a finite number")
-        if isinstance(value, (int, float)) and not isinstance(value, bool) and abs(value) > REACH_UM:
-            raise fail(f"{key}.params.{param}", f"{value!r} is beyond the layout's reach of {REACH_UM:g} um")
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            _reach([value], f"{key}.params.{param}", fail)
     orientation = table.get("orientation", "R0")
     if orientation not in ORIENTATIONS:
         raise fail(f"{key}.orientation", f"'{orientation}' is not one of {', '.join(ORIENTATIONS)}")
@@ -228,9 +222,7 @@ def _metal(layer, width: float, key: str, fail) -> str:
 
 def _trunk(table: dict, key: str, fail) -> Trunk:
     _known(table, TRUNK_KEYS, key, fail)
-    net = _text(table, "net", f"{key}.net", fail)
-    if not NAME.match(net):
-        raise fail(f"{key}.net", f"'{net}' is not a net name")
+    net = _name(table, "net", f"{key}.net", "a net name", fail)
     key = f"trunk.{net}"
     width = _number(table, "width", f"{key}.width", fail, None)
     layers = [_metal(_text(table, name, f"{key}.{name}", fail), width, f"{key}.{name}", fail) for name in ("layer", "drop")]
@@ -301,6 +293,13 @@ def _text(table: dict, name: str, key: str, fail) -> str:
     value = table.get(name)
     if not isinstance(value, str) or not value:
         raise fail(key, "missing" if value is None else "must be a non-empty string")
+    return value
+
+
+def _name(table: dict, name: str, key: str, what: str, fail) -> str:
+    value = _text(table, name, key, fail)
+    if not NAME.match(value):
+        raise fail(key, f"'{value}' is not {what}")
     return value
 
 

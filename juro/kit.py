@@ -47,9 +47,6 @@ CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 CONT_IN_ACTIV = 0.07
 PSD_OVER_ACTIV = 0.03
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
-VIA_IN_METAL = 0.05
 GRID = 0.005
 
 # via from each metal to the one above: size, space, space inside an array of 3 x 3 or more,
@@ -63,6 +60,14 @@ VIA_RULES = {
 }
 METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
 METAL_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144, "TopMetal1": 0.0}
+METAL_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
+# wider spacing where either wire is wider than the second value and both run side by side for
+# more than the third (M1.e and Mn.e)
+METAL_WIDE_SPACE = {
+    "Metal1": (0.22, 0.3, 1.0),
+    **{metal: (0.24, 0.39, 1.0) for metal in ("Metal2", "Metal3", "Metal4", "Metal5")},
+}
+VIA_SIZE = VIA_RULES["Metal1"][0]
 
 
 class KitError(ValueError):

@@ -3,14 +3,10 @@ import math
 import klayout.db as db
 
 from juro.cell import Cell, Pin
-from juro.kit import GRID, METAL_AREA, METAL_WIDTH, METALS, VIA_RULES, VIAS, pcell_metal, snap
+from juro.kit import (GRID, METAL_AREA, METAL_SPACE, METAL_WIDE_SPACE, METAL_WIDTH, METALS, VIA_RULES, VIAS,
+                      pcell_metal, snap)
 
 PAD_MIN = 0.4  # a via landing pad meets every metal's minimum area at this size
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
-# wider spacing where either wire is wider than the second value and both run side by side for
-# more than the third (M1.e and Mn.e)
-WIDE_SPACE = {"Metal1": (0.22, 0.3, 1.0), **{metal: (0.24, 0.39, 1.0) for metal in ("Metal2", "Metal3", "Metal4", "Metal5")}}
-SIDES = ("left", "right", "bottom", "top")
 PCELL_TERMINALS = ("C", "B", "E")  # the pin labels of npn13G2, in the model's terminal order
 
 
@@ -168,14 +164,14 @@ def check_wiring(wiring: Wiring) -> None:
     Each piece is held against the placed cells and against the pieces drawn before it, so the
     route or trunk that comes second is the one named.
     """
-    shapes = {layer: [] for layer in SPACE}
+    shapes = {layer: [] for layer in METAL_SPACE}
     for layer, box, net in _placed_metal(wiring.top, db.DCplxTrans(), lambda net: net):
         shapes[layer].append((box, net))
 
     for layer, box, net, key in wiring.pieces:
-        if layer not in SPACE:
+        if layer not in METAL_SPACE:
             continue
-        widest = SPACE[layer] if layer not in WIDE_SPACE else WIDE_SPACE[layer][0]
+        widest = METAL_SPACE[layer] if layer not in METAL_WIDE_SPACE else METAL_WIDE_SPACE[layer][0]
         reach = box.enlarged(widest - 1e-6, widest - 1e-6)
         for other, other_net in shapes[layer]:
             if other_net == net or not reach.overlaps(other):
@@ -188,13 +184,13 @@ def check_wiring(wiring: Wiring) -> None:
 
 
 def _space(layer: str, box: db.DBox, other: db.DBox) -> float:
-    if layer not in WIDE_SPACE:
-        return SPACE[layer]
-    space, width, run = WIDE_SPACE[layer]
+    if layer not in METAL_WIDE_SPACE:
+        return METAL_SPACE[layer]
+    space, width, run = METAL_WIDE_SPACE[layer]
     wide = max(min(box.width(), box.height()), min(other.width(), other.height())) > width
     side_by_side = max(min(box.right, other.right) - max(box.left, other.left),
                        min(box.top, other.top) - max(box.bottom, other.bottom)) > run
-    return space if wide and side_by_side else SPACE[layer]
+    return space if wide and side_by_side else METAL_SPACE[layer]
 
 
 def _placed_metal(cell: Cell, trans: db.DCplxTrans, name_of, prefix: str = "") -> list:
@@ -209,10 +205,10 @@ def _placed_metal(cell: Cell, trans: db.DCplxTrans, name_of, prefix: str = "") -
         def child_net(net: str, outer=outer, inner=inner) -> str:
             return outer.get(net) or inner + net
 
-        local = [(shape.layer, shape.box, shape.net or "?") for shape in child.shapes if shape.layer in SPACE]
+        local = [(shape.layer, shape.box, shape.net or "?") for shape in child.shapes if shape.layer in METAL_SPACE]
         for device in child.devices:
             for layer, box, label in pcell_metal(device.pcell, device.pcell_params):
-                if layer not in SPACE:
+                if layer not in METAL_SPACE:
                     continue
                 box = box.transformed(device.trans)
                 net = device.nets[PCELL_TERMINALS.index(label)] if label in PCELL_TERMINALS else ""

@@ -13,13 +13,9 @@ vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
 xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
 
-* CORE PAIR, Q2's collector fed from the supply through the bench's bias tee
+* CORE PAIR, fed from its own supply
 vcore vcore 0 {vdd}
-vic2 vcore c2 0
-xq2 c2 b2 e2 0 npn13G2 Nx=10
-xrbb vbb b2 0 rppd w=2u l=1.275u b=0
-vic e2 c1 0
-xq1 c1 base 0 0 npn13G2 Nx=10
+.include core_pair.inc
 
 .control
 * every code at 27 C, in one sweep of the code

@@ -13,15 +13,11 @@ vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
 xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
 
-* CORE PAIR with CBB and its 3 pH return, Q2's collector fed from the supply through the bias tee
+* CORE PAIR, fed from its own supply, with CBB and its 3 pH return at Q2's base
 vcore vcore 0 {vdd}
-vic2 vcore c2 0
-xq2 c2 b2 e2 0 npn13G2 Nx=10
-xrbb vbb b2 0 rppd w=2u l=1.275u b=0
+.include core_pair.inc
 xcbb b2 rtn cap_cmim w=8.11u l=8.11u m=2
 lrtn rtn 0 3p
-vic e2 c1 0
-xq1 c1 base 0 0 npn13G2 Nx=10
 
 * TEST CURRENT into VBB: 1 A of AC for the impedance, a 100 uA step for the transient
 itest 0 vbb dc 0 ac 1 pulse(0 100u 200n 1n 1n 400n 1)

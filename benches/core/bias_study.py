@@ -1,8 +1,5 @@
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +9,7 @@ from juro.rf import figures, read_sp
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
-from study import corners, network, save  # noqa: E402
+from study import corners, replaced, run, save  # noqa: E402
 
 DECK = HERE / "sp_bias.sp"
 CELL = ROOT / "build" / "spice" / "juro_bias.spice"
@@ -23,10 +20,9 @@ SUPPLIES = (2.97, 3.3, 3.63)
 JOBS_MOST = 6
 
 
-def deck(corner: dict, vdd: float, target: str) -> str:
-    text = DECK.read_text()
+def deck(corner: dict, vdd: float) -> str:
     process = corner["process"]
-    for old, new in {
+    return replaced(DECK, {
         ".lib cornerHBT.lib hbt_typ": f".lib cornerHBT.lib hbt_{corner['hbt']}",
         ".lib cornerMOShv.lib mos_tt": f".lib cornerMOShv.lib mos_{process}",
         ".lib cornerMOSlv.lib mos_tt": f".lib cornerMOSlv.lib mos_{process}",
@@ -34,33 +30,13 @@ def deck(corner: dict, vdd: float, target: str) -> str:
         ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{corner['cap']}",
         ".param vdd=3.3\n": f".param vdd={vdd}\n",
         ".csparam corner_temp=27": f".csparam corner_temp={corner['temp']}",
-    }.items():
-        if old not in text:
-            raise ValueError(f"{DECK.name} has no line '{old}'")
-        text = text.replace(old, new)
-    return text
-
-
-def search(target: str) -> str:
-    """The bias benches' trim search, aimed at this target instead of the cell's own."""
-    text = SEARCH.read_text()
-    if TARGET not in text:
-        raise ValueError(f"{SEARCH.name} has no line '{TARGET}'")
-    return text.replace(TARGET, f".csparam target={target}")
+    })
 
 
 def one(folder: Path, text: str, stabiliser: str, target: str) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sp.sp").write_text(text)
-    shutil.copy(CELL, folder / "juro_bias.spice")
-    (folder / "trim_search.inc").write_text(search(target))
-    (folder / "network.sp").write_text(network(stabiliser))
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "sp.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"{folder}: ngspice ended with {result.returncode}")
+    # the bias benches' trim search, aimed at this target instead of the cell's own
+    files = {"juro_bias.spice": CELL.read_text(), "trim_search.inc": replaced(SEARCH, {TARGET: f".csparam target={target}"})}
+    run(folder, text, stabiliser, files)
     found = {name: float(number) for name, number in FIGURE.findall((folder / "run.log").read_text())}
     for name in ("trim_code", "ic27_ma", "ic_ma", "vce1_v", "dt2_k"):
         if name not in found:
@@ -84,7 +60,7 @@ def main(argv=None) -> int:
         target, name, vdd = case
         folder = options.out / f"{target}_{name}_{vdd}"
         row = {"target": target, "corner": name, "vdd": vdd}
-        row.update(one(folder, deck(known[name], vdd, target), options.network, target))
+        row.update(one(folder, deck(known[name], vdd), options.network, target))
         return row
 
     with ThreadPoolExecutor(JOBS_MOST) as pool:

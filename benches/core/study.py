@@ -10,6 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from juro.kit import snap
 from juro.rf import RfError, figures, read_sp
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -29,10 +30,6 @@ CMIM_SIDE_MOST = 30.0
 
 
 # ELEMENTS
-
-def snap(value: float) -> float:
-    return round(value / 0.005) * 0.005
-
 
 def rppd(name: str, a: str, b: str, ohms: float) -> str:
     """rppd 2 um wide, in parallel segments where one would be shorter than 0.5 um.
@@ -133,8 +130,7 @@ def corners() -> dict[str, dict]:
 
 
 def deck(corner: dict, vdd: float, currents: str, splits: str) -> str:
-    text = DECK.read_text()
-    replacements = {
+    return replaced(DECK, {
         "foreach current 14m 16m 18m 20m 22m": f"foreach current {currents}",
         "foreach split 0 0.9 1.1 1.3 1.35": f"foreach split {splits}",
         ".lib cornerHBT.lib hbt_typ": f".lib cornerHBT.lib hbt_{corner['hbt']}",
@@ -142,19 +138,27 @@ def deck(corner: dict, vdd: float, currents: str, splits: str) -> str:
         ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{corner['cap']}",
         ".temp 27": f".temp {corner['temp']}",
         ".param vdd=3.3 ": f".param vdd={vdd} ",
-    }
+    })
+
+
+def replaced(path: Path, replacements: dict[str, str]) -> str:
+    """The file's text with each line replaced, refusing a line it lacks."""
+    text = path.read_text()
     for old, new in replacements.items():
         if old not in text:
-            raise ValueError(f"{DECK.name} has no line '{old}'")
+            raise ValueError(f"{path.name} has no line '{old}'")
         text = text.replace(old, new)
     return text
 
 
 # RUNS
 
-def run(folder: Path, text: str, stabiliser: str) -> Path:
+def run(folder: Path, text: str, stabiliser: str, files: dict[str, str] | None = None) -> Path:
+    """One ngspice run of the deck text in folder, beside the network and any other files it includes."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sp.sp").write_text(text)
+    for name, content in (files or {}).items():
+        (folder / name).write_text(content)
     (folder / "network.sp").write_text(network(stabiliser))
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -1,9 +1,7 @@
-import math
-
 import klayout.db as db
 
 from juro.cell import Cell, ParameterError, Pin
-from juro.kit import CONT_IN_ACTIV, CONT_SIZE, CONT_SPACE, PSD_OVER_ACTIV, snap
+from juro.kit import CONT_IN_ACTIV, CONT_SIZE, CONT_SPACE, GRID, PSD_OVER_ACTIV, snap
 
 PINS = ("SUB",)
 MIN_WIDTH = CONT_SIZE + 2 * CONT_IN_ACTIV
@@ -55,7 +53,7 @@ def _contact_row(start: float, end: float) -> list[float]:
     The step is counted in whole grid units, so that no contact moves when snapped and no pair
     ends up nearer than the rule.
     """
-    grid = round(1 / 0.005)
+    grid = round(1 / GRID)
     length = round((end - start) * grid)
     size, least = round(CONT_SIZE * grid), round((CONT_SIZE + CONT_SPACE) * grid)
     if length < size:

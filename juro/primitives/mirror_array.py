@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from juro.cell import Cell, Device, ParameterError, Pin, check_count
-from juro.kit import CONT_SIZE, VIA_SIZE, pcell_geometry, snap
+from juro.kit import CONT_SIZE, GRID, METAL_AREA, VIA_SIZE, pcell_geometry, snap
 from juro.primitives.guard_ring import _contact_row
 from juro.primitives.npn_array import EMITTER_LENGTH, EMITTER_WIDTH
 from juro.primitives.pattern import parse_pattern
@@ -14,7 +14,7 @@ MOS = {
     "sg13_hv_nmos": {"pcell": "nmosHV", "w_min": 0.30, "l_min": 0.45, "kind": "hvn"},
     "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40, "kind": "hvp"},
 }
-M1_AREA_MIN = 0.095  # M1.d is 0.09 um2, with room for the grid
+M1_AREA_MIN = METAL_AREA["Metal1"] + GRID  # M1.d, with room for the grid
 TAP_REACH = 18.0  # the tallest unit that one tie above the gate rail keeps within LU.a
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
@@ -207,7 +207,7 @@ def _mos_row(
     active = [x for x, letter in slots if letter != " "]
     first, last = active[0], active[-1]
     # one unit's rail would be 0.30 x 0.26 um, under Metal1's least area (M1.d, 0.09 um2)
-    reach = max(0.15, math.ceil((M1_AREA_MIN / gate_row.height() - (last - first)) / 2 / 0.005) * 0.005)
+    reach = max(0.15, math.ceil((M1_AREA_MIN / gate_row.height() - (last - first)) / 2 / GRID) * GRID)
     rail = db.DBox(gate.center().x + first - reach, gate_row.bottom, gate.center().x + last + reach, gate_row.top)
     cell.add("Metal1", rail, "G")
     cell.pins.append(Pin("G", "Metal1", rail))

@@ -141,8 +141,9 @@ reason).
 
 The bias benches drive the stacked core pair (Q1 and Q2 with RBB, Q2's collector on the supply
 through the bench's bias tee), so Q2's base current reaches VBB in every run. Every bench of the
-cell includes `benches/bias/trim_search.inc`, which drives TRIM[5:0] and trims Q1 to the 17 mA
-target at 27 °C before the bench runs at the corner's temperature. The post scripts
+cell includes the pair from `benches/bias/core_pair.inc` and the trim search from
+`benches/bias/trim_search.inc`, which drives TRIM[5:0] and trims Q1 to the 17 mA target at
+27 °C before the bench runs at the corner's temperature. The post scripts
 `juro.post.values`, `juro.post.dc` (device stress and overhead), `juro.post.hold` (the error
 against the target over temperature) and `juro.post.trim` (range, step, monotonicity and the
 largest current of the DAC) turn what the decks print into the specification's figures, and `juro.rf` computes K, mu, Gmax and
