@@ -4,8 +4,8 @@ Bias cell
 juro_bias sets the collector current of the core's common-emitter device Q1 and holds it over
 corners, supply and temperature. It also makes VBB, the base voltage of the common-base device
 Q2. This note covers the three-HBT loop, the reference with its start-up, the VBB regulator, the
-reference path into node A, the choice of the core current and the 6-bit trim DAC. The cell is
-judged on the schematic for now (``layout = ""`` in signoff/bias.toml).
+reference path into node A, the choice of the core current, the 6-bit trim DAC, and the layout,
+whose rc extraction is what signoff/bias.toml judges.
 
 Every bench of the bias configuration drives the stacked core pair, as the unit core will: Q1
 and Q2 are kit npn13G2 devices with ten emitters, Q2's base is fed from VBB through RBB = 200 Ω
@@ -13,8 +13,9 @@ and Q2 are kit npn13G2 devices with ten emitters, Q2's base is fed from VBB thro
 reverse base current therefore reaches the VBB regulator in every run, and the dc bench prints
 VCE1 (``vce1_v``).
 
-The figures below come from these runs, all on the schematic and on the commit that adds this
-note:
+The figures of the design sections below come from these runs, all on the schematic and on
+commit 8b93dc3, before the cell was assembled. The section on the extracted cell names its own
+runs.
 
 - the sign-off run, ``signoff run signoff/bias.toml`` (benches dc, hold, startup and trim at five
   corners and 2.97, 3.3 and 3.63 V, trim and mirror in 30 fixed-seed mismatch samples at typ, and
@@ -355,9 +356,12 @@ short, the degeneration was lowered to about 0.25 V, the DAC runs at a quarter o
 1:4 mirror into node A, and QDO has four emitters, so that it runs at the density of QDI.
 
 The trim search is in benches/bias/trim_search.inc, which every bench of the cell includes. It
-moves the code by successive approximation from the top bit at 27 °C, then keeps the nearer of the
-code found and the one above, and writes that code back before the bench goes on at the corner's
-own temperature. The target, 17 mA, is set there once.
+sweeps all 64 codes at 27 °C, keeps the code whose current lies nearest the target, and writes
+that code back before the bench goes on at the corner's own temperature. The target, 17 mA, is set
+there once. The search first moved the code by successive approximation from the top bit, with
+one operating point per step. On the extracted cell some of those operating points failed to
+converge, while the sweep starts each point from its neighbour's solution. On the schematic both
+searches chose the same code at every corner and supply.
 
 Trim curve
 ~~~~~~~~~~
@@ -555,6 +559,37 @@ The trim and mirror benches run in 30 fixed-seed mismatch samples at typ (sign-o
   and the row's figure is 4.83 % against 3 %, unmet. The PTAT mirror's DAC input leg and the CTAT
   mirror measure 0.59 % and 1.01 % standard deviation.
 
+The mirror bench (juro.post.mirror) finds the units of each mirror by their gate and drain nets,
+so that it reads the schematic and the flat extracted netlist alike, although Magic renumbers the
+devices. Nets are compared in lowercase, with Magic's rc pieces (NET__*) joined to their net and
+the hierarchy written with underscores (the schematic's xref.pc is xref_pc in the extraction). A
+unit that Magic writes source first is read the other way round. The bench fails when a unit count
+differs from the table, and each figure is 100 (measured ratio / ideal ratio − 1).
+
+.. list-table:: Mirrors of the mirror bench
+   :header-rows: 1
+
+   * - figure
+     - gate
+     - input units
+     - output units
+     - ideal ratio
+   * - ratio_error_pct
+     - PN
+     - 5 on PN
+     - 20 on NO
+     - 4
+   * - ptat_ratio_error_pct
+     - PG
+     - 2 on PG
+     - 2 on DIN
+     - 1
+   * - ctat_ratio_error_pct
+     - xref_pc
+     - 2 on xref_pc
+     - 1 on DIN
+     - 0.5
+
 Faults
 ~~~~~~
 
@@ -635,9 +670,13 @@ current 5 µs after the ramp ends. The sign-off run covers −40 °C (fast and h
 125 °C (slow and hbt_slow_res_fast) at 2.97 and 3.63 V, and typ at 27 °C. The largest difference
 from the operating point at the trimmed code is 0.001 % (fast, 2.97 V), against the row's 2 %. The
 1 pF between VCC and the PTAT mirror's gates keeps those gates at VCC during a fast ramp. The
-transients need Gear integration, the KLU solver, 1 fF from every node to ground and a 1 ns step
-limit on the fast ramp: without them the solver stopped at a time step too small in the HBT model
-at some corners while the loop snaps on.
+transients need Gear integration, the KLU solver, a relative tolerance of 1e-4, 1 fF from every
+node to ground and a 1 ns step limit on the fast ramp: without them the solver stopped at a time
+step too small in the HBT model at some corners while the loop snaps on. For the extracted cell
+the tolerance was tightened, and each transient now starts from its operating point with both
+supplies at 0 V instead of from an all-zero state (uic): with uic the fast ramp stopped that way at
+a different corner in each of three extractions. The bench selects KLU in its control block just before
+each transient, because on the extracted cell KLU failed the trim search's operating points.
 
 Span of the trim DAC
 --------------------
@@ -728,13 +767,275 @@ had 40 µm: the kit's latch-up rule LU.a wants every point of P+ Activ within 20
 and a 40 µm unit is too tall for ties at both ends. Units taller than 18 µm get a second tie under
 their pads, joined to the first past the row's end.
 
+Assembly
+~~~~~~~~
+
+juro_bias places the three sub-cells and routes between them (placements/juro_bias.toml). The
+reference sits top left with the loop to its right, so that VBB and BASE leave on the right side,
+towards Q1 and Q2, and the DAC sits under the reference, so that TRIM[5:0] and VDD12 leave on the
+bottom side. The cell measures 248.3 × 164.2 µm (40,764 µm²). The lower right quarter under the
+loop stays empty, because the loop is much wider than the DAC.
+
+- An 8 µm channel between reference and DAC carries DIN, PN and VCAS on three Metal3 tracks at
+  2 µm pitch, with Metal2 drops from the reference and Metal4 or Metal2 drops onto the DAC.
+- A 6 µm channel between reference and loop carries NO, K and PG on Metal2 drops.
+- VCC runs from the reference's 3 µm TopMetal1 pin over the loop on TopMetal1 and drops on Metal2
+  to the loop's VCC pin.
+- The sub-cells' rings are strapped on 2 µm Metal1 across both channels, twice each, so GND is
+  one net in metal and not only through the substrate. The GND label sits on the reference's ring.
+
+.. list-table:: Ports of juro_bias
+   :header-rows: 1
+
+   * - port
+     - side
+     - metal
+     - width
+   * - VCC
+     - top
+     - TopMetal1
+     - 3.0 µm
+   * - GND
+     - every side (the sub-cells' rings)
+     - Metal1
+     - 0.6 µm
+   * - VBB
+     - right
+     - Metal3
+     - 1.0 µm
+   * - BASE
+     - right
+     - Metal2
+     - 0.8 µm
+   * - TRIM[0]
+     - bottom
+     - Metal2
+     - 0.3 µm
+   * - TRIM[1] to TRIM[5], VDD12
+     - bottom
+     - Metal4
+     - 0.55 µm
+
+The compiler reaches a placed cell's port at the pin that the cell brings to its edge. The rings
+have no edge pin, so each strap names a waypoint in the channel, and the compiler takes the ring
+side nearest it.
+
+Extracted cell against the schematic
+------------------------------------
+
+signoff/bias.toml judges the Magic extraction of juro_bias with wire resistance (``parasitics =
+"rc"``): 305 devices, 2,672 wire resistors and 1.16 pF of wiring. Every bench now finds the trim
+code in one sweep of the code, and the hold and trim benches sweep the temperature, so that each
+point starts from its neighbour's solution. The dc, hold, trim and mirror benches also add 1 TΩ
+from every node to ground (a few pA). It went in while some of the extraction's operating points
+failed to converge, partly because of the floating dummy described below, and it is kept. The extracted figures below
+come from the release run of this commit, ``signoff run signoff/bias.toml --release --out
+build/signoff/bias_release``, and the schematic figures from ``signoff sim signoff/bias.toml BENCH
+--schematic --at vdd=2.97,3.3,3.63`` for the hold, dc and trim benches and ``signoff sim
+signoff/bias.toml mirror --schematic --samples 30``, on the same commit. Each pair is written
+schematic / extraction.
+
+.. list-table:: Schematic against extraction at the trimmed code
+   :header-rows: 1
+
+   * - corner
+     - supply
+     - code
+     - I_C (mA)
+     - ic_hold (%)
+     - overhead (%)
+   * - typ
+     - 2.97 V
+     - 25 / 25
+     - 17.06 / 16.91
+     - 1.72 / 0.69
+     - 5.46 / 5.46
+   * - typ
+     - 3.3 V
+     - 24 / 24
+     - 17.09 / 16.94
+     - 1.63 / 0.82
+     - 5.46 / 5.46
+   * - typ
+     - 3.63 V
+     - 22 / 23
+     - 17.02 / 17.07
+     - 0.68 / 1.09
+     - 5.43 / 5.42
+   * - slow
+     - 2.97 V
+     - 61 / 62
+     - 16.75 / 16.65
+     - 2.59 / 2.33
+     - 8.20 / 8.21
+   * - slow
+     - 3.3 V
+     - 59 / 60
+     - 16.77 / 16.69
+     - 2.60 / 2.37
+     - 8.18 / 8.19
+   * - slow
+     - 3.63 V
+     - 57 / 59
+     - 16.90 / 16.92
+     - 2.55 / 3.00
+     - 8.09 / 8.11
+   * - fast
+     - 2.97 V
+     - 3 / 3
+     - 17.52 / 17.39
+     - 3.13 / 2.37
+     - 3.75 / 3.74
+   * - fast
+     - 3.3 V
+     - 2 / 2
+     - 17.44 / 17.31
+     - 2.47 / 1.71
+     - 3.75 / 3.74
+   * - fast
+     - 3.63 V
+     - 1 / 2
+     - 17.43 / 17.69
+     - 1.94 / 3.47
+     - 3.72 / 3.69
+   * - hbt_fast_res_slow
+     - 2.97 V
+     - 10 / 11
+     - 17.24 / 17.41
+     - 1.45 / 2.47
+     - 3.40 / 3.39
+   * - hbt_fast_res_slow
+     - 3.3 V
+     - 10 / 10
+     - 17.52 / 17.41
+     - 2.99 / 2.34
+     - 3.38 / 3.38
+   * - hbt_fast_res_slow
+     - 3.63 V
+     - 9 / 9
+     - 17.63 / 17.51
+     - 3.06 / 2.38
+     - 3.35 / 3.34
+   * - hbt_slow_res_fast
+     - 2.97 V
+     - 39 / 40
+     - 16.89 / 16.81
+     - 2.14 / 2.00
+     - 8.56 / 8.57
+   * - hbt_slow_res_fast
+     - 3.3 V
+     - 37 / 39
+     - 16.81 / 16.89
+     - 1.60 / 2.44
+     - 8.56 / 8.56
+   * - hbt_slow_res_fast
+     - 3.63 V
+     - 36 / 37
+     - 16.99 / 16.92
+     - 1.98 / 1.87
+     - 8.48 / 8.48
+
+The trim search makes up for the extraction with at most two codes more. At a fixed code the
+extracted cell gives about 1 % less I_C than the schematic (slow, 2.97 V, 27 °C: 17.08 against
+17.26 mA at code 63, 13.39 against 13.53 mA at code 32). These figures come from two small decks
+with the code held, one on the schematic and one on the extraction of the final sub-cells, run
+with juro.spice.run before the floating dummy below was wired, which changes no DC current.
+Scaling each group of wire resistors in that extraction down to 1 % of its value, one group at a
+time, gave these shares at code 63:
+
+.. list-table:: Where the extraction loses I_C at a fixed code
+   :header-rows: 1
+
+   * - wires
+     - I_C regained
+   * - BASE, from RB to the edge pin
+     - 0.30 %
+   * - the DAC's signal nets
+     - 0.26 %
+   * - resistors at the GND port
+     - 0.20 %
+   * - NE, from QB1's emitter to RB
+     - 0.18 %
+   * - R_PTAT's return, and QBE
+     - 0.10 % each
+
+The two shifts of two codes (slow at 3.63 V, hbt_slow_res_fast at 3.3 V) come from this 1 %:
+near the top of the DAC the steps are 0.6 to 1 % of I_C, so it takes two of them there. The
+extracted hold error lies between 0.69 and 3.47 % (fast, 3.63 V), against 0.68 to 3.13 % on the
+schematic. The overhead moves by 0.03 % at most.
+
+The first assembly lost far more. Its extraction at slow, 2.97 V and code 63 gave 16.51 mA, 4.3 %
+below the schematic, and the slow corner ran out of codes (code 63 at all three supplies, 4.19 %
+hold error at 2.97 V). Three returns were at fault, and each is now a Kelvin connection:
+
+- The DAC's switch sources reached the ring through 0.3 to 0.4 µm wires and sat 5.2 to 5.9 mV
+  above the GND port, while the return of QDI's degeneration sat at 0.38 mV. Against about
+  224 mV across the legs this took 2.3 % off the DAC current. QDI's degeneration now returns to
+  the switch sources on its own 2 µm wire, and the switch rows reach the ring on wide Metal3 and
+  Metal1.
+- R_PTAT returned to the ring through a long 0.4 µm wire and sat 1.34 mV above QA's emitter, out
+  of a ΔVBE near 54 mV. It now returns to QA's emitter on its own 3 µm wire (0.31 mV), and the
+  QBE wire is 1.6 µm wide.
+- QB1's emitter reached RB on one 0.8 µm wire (8.8 Ω). It now lands on Metal1 through three via
+  arrays (about 4.3 Ω).
+
+The extraction also showed that the right dummy segment of QDI's degeneration was tied to
+nothing but itself. LVS does not see this, because it drops shorted dummies, but the floating node
+made the matrix singular, and the trim search's operating points fell back to slow transient
+solutions or failed. The dummy is now routed to the ring, and no rppd in the extraction has both
+ends on one net other than GND.
+
+The other rows after extraction, from the same release run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - extraction
+     - schematic
+   * - trim_range_down
+     - 38.0 % (fast, 3.63 V)
+     - 38.1 %
+   * - trim_range_up
+     - 25.1 % (fast, 2.97 V)
+     - 25.2 %
+   * - trim_step
+     - 2.77 % (slow, 2.97 V)
+     - 2.76 %
+   * - trim_monotonic
+     - 1 in all 30 samples
+     - 1 in all 30 samples
+   * - stress_vcb
+     - 1.467 V (slow, 3.63 V)
+     - 1.465 V
+   * - stress_vce
+     - 1.345 V (hbt_slow_res_fast, 3.63 V)
+     - 1.347 V
+   * - stress_lv
+     - 1.200 V
+     - 1.200 V
+   * - startup
+     - 0.0007 % (fast, 3.63 V)
+     - 0.001 %
+   * - mirror_matching (stretch)
+     - 5.45 %: mean 2.47 %, sigma 0.99 %
+     - 4.83 %: mean 2.71 %, sigma 0.71 %
+
+The mirror row comes from ``signoff sim signoff/bias.toml mirror --samples 30`` on the
+extraction, because in the release run one sample's last operating point failed to converge and
+the row went unmeasured; the bench now reaches the trimmed code by a sweep from code 0. The mirror
+into node A keeps its systematic error from the unequal VDS of input and output, and its spread
+grows after extraction. The PTAT and CTAT mirrors measure 0.57 % and 0.90 % standard deviation in
+the extraction.
+
 Not done yet
 ------------
 
-- juro_bias places its three sub-cells apart without routes between them, and is judged on the
-  schematic until the next issue assembles it.
-- The mirror bench reads the units of the mirrors by their names in the schematic, which the
-  extracted netlist will not keep.
 - Gmax at 160 GHz has no margin at 17 mA on the schematic (8.00 dB). The unit core's own benches
   will judge it after extraction.
 - The DAC covers the corners at typical mismatch only (see Monte Carlo).
+- The stretch row mirror_matching is unmet, 5.45 % on the extraction against 3 %.
+- About 1 % of I_C at a fixed code is still lost in wires after extraction, a third of it in the
+  BASE wire, which is the loop's edge pin and cannot be widened from the description.
+- The span and VBB study benches probe inner nets by their schematic names and run with
+  ``--schematic`` only.

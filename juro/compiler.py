@@ -77,7 +77,9 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
     wiring = Wiring(top)
     try:
         for route in description.routes:
-            ends = [_route_end(description, placed, route.key, end) for end in (route.start, route.end) if end != "ring"]
+            towards = (route.waypoints[0], route.waypoints[-1]) if route.waypoints else (None, None)
+            ends = [_route_end(description, placed, route.key, end, toward)
+                    for end, toward in zip((route.start, route.end), towards) if end != "ring"]
             if len(ends) == 1:
                 if not description.ring:
                     raise fail(route.key, "the cell has no ring to route to")
@@ -92,7 +94,7 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
         for trunk in description.trunks:
             ends = []
             for name, x in trunk.pins:
-                net, pin = _route_end(description, placed, trunk.key, name)
+                net, pin = _route_end(description, placed, trunk.key, name, None if x is None else (x, trunk.y))
                 if net != trunk.net:
                     raise fail(trunk.key, f"{name} is on net {net}, not {trunk.net}")
                 ends.append((pin, x))
@@ -113,6 +115,7 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
         check_wiring(wiring)
     except RouteError as error:
         raise fail(error.key, error.reason) from None
+    _refuse_floating_dummies(description)
 
     # PORTS, labelled where they are brought to the edge, else on their lowest and largest pin
     for placement in top.placements:
@@ -131,6 +134,19 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
     top.pins = [pin for pin in top.pins if pin.net in top.ports]
     _to_origin(top)
     return top
+
+
+def _refuse_floating_dummies(description: desc.Description) -> None:
+    """An rppd array's dummy segments must be wired: LVS drops shorted dummies, so a floating one goes unseen."""
+    wired = {end for route in description.routes for end in (route.start, route.end)}
+    wired |= {name for trunk in description.trunks for name, _ in trunk.pins}
+    wired |= {entry.start for entry in description.pins}
+    for instance in description.instances:
+        if instance.primitive != "rppd_array":
+            continue
+        for pin in ("DL", "DR"):
+            if f"{instance.name}.{pin}" not in wired:
+                raise description.error(f"{instance.key}.pins.{pin}", "the dummy segment is wired to nothing")
 
 
 def _to_origin(top: Cell) -> None:
@@ -198,17 +214,34 @@ def _substrate_nets(top: Cell) -> set[str]:
     return nets
 
 
-def _route_end(description, placed, key: str, end: str) -> tuple[str, Pin]:
+def _route_end(description, placed, key: str, end: str, toward: tuple[float, float] | None = None) -> tuple[str, Pin]:
     name, pin_name = end.split(".")
     placement = placed.get(name)
     if placement is None:
         raise description.error(key, f"no instance {name} for the pin {end}")
-    # a placed cell's port is reached where that cell brings it to its edge
-    pins = sorted((pin for pin in placement.cell.pins if pin.net == pin_name), key=lambda pin: not pin.edge)
+    net = placement.nets.get(pin_name)
+    pins = [pin for pin in placement.cell.pins if pin.net == pin_name]
     if not pins:
         raise description.error(key, f"{name} has no pin {pin_name} on metal")
-    pin = pins[0]
-    return placement.nets[pin_name], Pin(pin.net, pin.layer, pin.box.transformed(placement.trans))
+
+    # a placed cell's port is reached where that cell brings it to its edge
+    edges = [pin for pin in pins if pin.edge]
+    placed_cell = any(instance.name == name and instance.cell for instance in description.instances)
+    if edges or len(pins) == 1 or not placed_cell:
+        pin = (edges or pins)[0]
+        return net, Pin(pin.net, pin.layer, pin.box.transformed(placement.trans))
+
+    # else at the piece nearest the wire's next point, on that piece's centre line
+    if toward is None:
+        raise description.error(key, f"{end} lies on {len(pins)} pieces of metal and none at the edge; "
+                                      "a waypoint, or a trunk's x, must say which one is reached")
+    target = db.DPoint(*toward)
+    reached = []
+    for pin in pins:
+        point = _on_centre_line(pin.box.transformed(placement.trans), target)
+        reached.append((point.distance(target), METALS.index(pin.layer), point, pin))
+    _, _, point, pin = min(reached, key=lambda item: item[:2])
+    return net, Pin(pin.net, pin.layer, db.DBox(point, point))
 
 
 def _reachable(description, key: str, pins: list[Pin]) -> None:
@@ -223,11 +256,14 @@ def _ring_end(top: Cell, other: Pin) -> Pin:
     ring = next(placement for placement in top.placements if placement.name == "ring")
     best = None
     for pin in ring.cell.pins:
-        side = pin.box.transformed(ring.trans)
-        if side.width() < side.height():
-            point = db.DPoint(side.center().x, min(max(target.y, side.bottom), side.top))
-        else:
-            point = db.DPoint(min(max(target.x, side.left), side.right), side.center().y)
+        point = _on_centre_line(pin.box.transformed(ring.trans), target)
         if best is None or point.distance(target) < best.distance(target):
             best = point
     return Pin("", "Metal1", db.DBox(best, best))
+
+
+def _on_centre_line(box: db.DBox, target: db.DPoint) -> db.DPoint:
+    """The point of a box's long centre line nearest the target."""
+    if box.width() < box.height():
+        return db.DPoint(box.center().x, min(max(target.y, box.bottom), box.top))
+    return db.DPoint(min(max(target.x, box.left), box.right), box.center().y)

@@ -15,3 +15,13 @@ def built(tmp_path_factory):
     for cell in ("juro_npn_x4", "juro_npn_x10"):
         build(ROOT / "placements" / f"{cell}.toml", out)
     return out
+
+
+def printed_figures(text: str) -> dict[str, float]:
+    """Figures that a post script printed as 'name = value', its '*' comment lines left out."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("*"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures

@@ -75,3 +75,35 @@ def test_via_pads_on_thin_pins_meet_each_metal_area(tmp_path):
     for number, least in ((10, 0.144), (30, 0.144)):
         region = db.Region(top.shapes(layout.layer(number, 0))).merged()
         assert min(polygon.area() for polygon in region.each()) * 1e-6 >= least
+
+
+def test_strap_reaches_the_ring_side_nearest_its_waypoint(tmp_path):
+    import klayout.db as db
+
+    assert main(["build", str(CASES / "strap_pair.toml"), "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "strap_pair.gds"))
+    strap = db.Region(layout.cell("strap_pair").shapes(layout.layer(8, 0))).merged()
+    assert strap.count() == 1
+    box = strap.bbox().to_dtype(layout.dbu)
+
+    # from the left cell's right ring side to the right cell's left ring side, on their centre lines
+    assert (box.left, box.right) == pytest.approx((9.96 - 0.33, 14 + 0.33))
+    assert (box.bottom, box.top) == pytest.approx((4.5, 5.5))
+
+
+@pytest.mark.parametrize("toward, side", [((-3, 5), "left"), ((12, 5), "right")])
+def test_placed_cell_port_is_reached_at_its_nearest_piece(toward, side):
+    from juro import description as desc
+    from juro.compiler import _route_end, compile_description
+
+    description = desc.read(CASES / "strap_pair.toml")
+    placed = {placement.name: placement for placement in compile_description(description).placements}
+    outline = placed["left"].cell.extent().transformed(placed["left"].trans)
+    shift = outline.left  # the compiled cell starts at the origin
+
+    net, pin = _route_end(description, placed, "route[0]", "left.GND", (toward[0] + shift, toward[1]))
+    ring_x = outline.left + 0.33 if side == "left" else outline.right - 0.33
+    assert net == "GND"
+    assert pin.box.center().x == pytest.approx(ring_x)
+    assert pin.box.center().y == pytest.approx(5)

@@ -2,9 +2,10 @@ import shutil
 
 import pytest
 
-from juro.post.dc import flatten, main, read_netlist, read_raw
+from juro.post.dc import LV, NPN, main, read_raw
+from juro.post.netlist import flatten, read_netlist
 from juro.spice import run as simulate
-from conftest import CASES
+from conftest import CASES, printed_figures
 
 DC = CASES / "dc"
 LOG = (DC / "run.txt").read_text()
@@ -84,12 +85,7 @@ def signoff_dir(tmp_path, voltages=None, **files):
 def post(capsys, folder, *options):
     code = main(["--dir", str(folder), *options])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        if not line.startswith("*"):
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, captured
+    return code, printed_figures(captured.out), captured
 
 
 def worst(captured, figure: str) -> str:
@@ -100,7 +96,7 @@ def worst(captured, figure: str) -> str:
 # NETLIST AND RAW FILE
 
 def test_flatten_follows_ports_and_skips_other_elements():
-    devices = flatten(read_netlist(DC / "run.sp"))
+    devices = flatten(read_netlist(DC / "run.sp"), (NPN, *LV))
     assert devices == [
         ("xdut.xq1", "npn13g2", ["vcc", "ref", "xdut.mid", "0"]),
         ("xdut.xsw.x0", "sg13_lv_nmos", ["xdut.mid", "en", "xdut.tail", "0"]),

@@ -7,6 +7,9 @@ JURO bias dc: operating point of juro_bias at its trimmed code, driving the stac
 .lib cornerCAP.lib cap_typ
 .include ../../build/spice/juro_bias.spice
 .include trim_search.inc
+* 1 TOhm from every node to ground, so that the extracted cell's sweeps converge without falling
+* back to a transient operating point at each step. It draws a few pA.
+.option rshunt=1e12
 .param vdd=3.3
 
 vcc vcc 0 {vdd}

@@ -18,10 +18,14 @@ xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
 vcore vcore 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .include core_pair.inc
 
-* Gear integration, the KLU solver, 1 fF from every node to ground and a 1 ns step limit on the
-* fast ramp (10 ns on the slow one): without them the transient stalled at some corners while the
-* loop snaps on, with a time step too small in the HBT model
-.option method=gear klu cshunt=1e-15
+* Gear integration, the KLU solver, a relative tolerance of 1e-4, 1 fF from every node to ground
+* and a 1 ns step limit on the fast ramp (10 ns on the slow one): without them the transient
+* stalled at some corners while the loop snaps on, with a time step too small in the HBT model.
+* KLU is chosen in the control block, just before each transient, because on the extracted cell it
+* failed the trim search's sweep. Each transient starts from its operating point with both supplies
+* at 0 V, not with uic, whose all-zero start stalled the fast ramp at some corners of the extracted
+* cell.
+.option method=gear cshunt=1e-15 reltol=1e-4
 
 .control
 * each analysis opens a plot of its own, so each result is kept in a variable at once
@@ -29,14 +33,16 @@ op
 let ic = i(vic)
 set ic_op = "$&ic"
 
-tran 1n 5.01u 0 1n uic
+option klu
+tran 1n 5.01u 0 1n
 meas tran ic_fast find i(vic) at=5.01u
 let error = 100 * abs(ic_fast / $ic_op - 1)
 set error_fast = "$&error"
 
 alterparam ramp=10u
 reset
-tran 20n 15u 0 10n uic
+option klu
+tran 20n 15u 0 10n
 meas tran ic_slow find i(vic) at=15u
 let error = 100 * abs(ic_slow / $ic_op - 1)
 set error_slow = "$&error"

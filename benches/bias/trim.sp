@@ -7,6 +7,9 @@ JURO bias trim: Q1's collector current at every code of the trim DAC, at 27 C
 .lib cornerCAP.lib cap_typ
 .include ../../build/spice/juro_bias.spice
 .include trim_search.inc
+* 1 TOhm from every node to ground, so that the extracted cell's sweeps converge without falling
+* back to a transient operating point at each step. It draws a few pA.
+.option rshunt=1e12
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
@@ -18,6 +21,18 @@ vcore vcore 0 {vdd}
 .include core_pair.inc
 
 .control
+* The top code at both ends of the temperature range, where ICMAX is nearest, comes first, while
+* the circuit is still at the corner's own temperature. It is read from one sweep of the
+* temperature, because an operating point at 125 C taken straight after -40 C failed to converge
+* in some mismatch samples.
+alter vcode dc = 63
+dc temp -40 125 5
+let top = 1e3 * i(vic)
+let cold = top[0]
+let hot = top[33]
+echo "ic_top_ma__t_m40 = $&cold"
+echo "ic_top_ma__t_125 = $&hot"
+
 * every code at 27 C, in one sweep of the code
 option temp=27
 dc vcode 0 63 1
@@ -28,16 +43,5 @@ repeat 64
   echo "ic_ma__code_$&step = $&value"
   let step = step + 1
 end
-
-* the top code at both ends of the temperature range, where ICMAX is nearest
-alter vcode dc = 63
-option temp=-40
-op
-let top = 1e3 * i(vic)
-echo "ic_top_ma__t_m40 = $&top"
-option temp=125
-op
-let top = 1e3 * i(vic)
-echo "ic_top_ma__t_125 = $&top"
 .endc
 .end

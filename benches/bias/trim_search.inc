@@ -1,8 +1,8 @@
 * TRIM INPUTS AND SEARCH, shared by the benches of juro_bias
 * The code is the voltage of vcode, and TRIM[5:0] are its bits at the 1.2 V logic level. The
-* search runs at 27 C, in the run's own process, supply and mismatch sample, and moves vcode by
-* alter, which needs no reset. The code it finds, nearest the target, is then written to the
-* parameter code, and one reset brings back the corner's own temperature with that code.
+* search runs at 27 C, in the run's own process, supply and mismatch sample, and sweeps vcode,
+* which needs no reset. The code it finds, nearest the target, is then written to the parameter
+* code, and one reset brings back the corner's own temperature with that code.
 .csparam target=17m
 .param code=0
 vcode code 0 {code}
@@ -18,33 +18,20 @@ let target_ma = 1e3 * target
 echo "target_ma = $&target_ma"
 option temp=27
 
-* successive approximation from the top bit: the largest code still below the target
-set code = 0
-foreach weight 32 16 8 4 2 1
-  let next = $code + $weight
-  set trial = "$&next"
-  alter vcode dc = $trial
-  op
-  if i(vic) < target
-    set code = $trial
+* every code in one sweep, so that each point starts from its neighbour's solution (operating
+* points taken one by one failed to converge on the extracted cell), then the code nearest the
+* target, the lower one on a tie
+dc vcode 0 63 1
+let miss = abs(i(vic) - target)
+let best = 0
+let step = 1
+repeat 63
+  if miss[step] < miss[best]
+    let best = step
   end
+  let step = step + 1
 end
-
-* then the nearer of that code and the one above it
-let next = $code + 1
-set upper = "$&next"
-if $upper < 64
-  alter vcode dc = $code
-  op
-  let miss = abs(i(vic) - target)
-  set miss_found = "$&miss"
-  alter vcode dc = $upper
-  op
-  let miss = abs(i(vic) - target)
-  if miss < $miss_found
-    set code = $upper
-  end
-end
+set code = "$&best"
 
 alterparam code = $code
 reset

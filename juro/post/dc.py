@@ -5,9 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+from juro.post.netlist import NetlistError, flatten, read_netlist, read_text
+
 NPN = "npn13g2"
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
-GROUND = ("0", "gnd")
 LOG_LINE = re.compile(r"^\s*(ic_core_ma|supply_ma__\w+)\s*=\s*(.*?)\s*$", re.I)
 
 
@@ -15,121 +16,11 @@ class DcError(ValueError):
     pass
 
 
-# NETLIST
-
-def read_netlist(deck: Path) -> list[list[str]]:
-    """Statements of the deck and its relative includes, as lowercase tokens."""
-    return _statements(deck, deck.parent.resolve(), title=True, seen=())
-
-
-def _statements(path: Path, folder: Path, title: bool, seen: tuple) -> list[list[str]]:
-    lines = _read(path).splitlines()[1 if title else 0:]
-
-    # join continuations
-    rows = []
-    for line in lines:
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and rows:
-            rows[-1] += " " + text[1:]
-        else:
-            rows.append(text)
-
-    statements = []
-    control = False
-    for row in rows:
-        keyword = row.split()[0].lower()
-        if keyword == ".control":
-            control = True
-        elif keyword == ".endc":
-            control = False
-        elif control:
-            continue
-        elif keyword == ".end":
-            break
-        elif keyword in (".include", ".inc"):
-            statements += _include(row, path, folder, seen)
-        else:
-            tokens = re.sub(r"\s*=\s*", "=", row).lower().split()
-            statements.append([token for token in tokens if token != "params:"])
-    return statements
-
-
-def _include(row: str, path: Path, folder: Path, seen: tuple) -> list[list[str]]:
-    parts = row.split(None, 1)
-    if len(parts) < 2:
-        raise DcError(f"{path.name}: an .include names no file")
-    name = parts[1].strip().strip("'\"")
-
-    # Skip absolute includes: they are the kit's model libraries and hold none of the cell's devices.
-    if Path(name).is_absolute():
-        return []
-
-    target = (path.parent / name).resolve()
-    if folder not in target.parents:
-        raise DcError(f"{path.name}: include {name} lies outside {folder}")
-    if not target.is_file():
-        raise DcError(f"{path.name}: include {name} cannot be found")
-    if target in seen:
-        raise DcError(f"{path.name}: include {name} includes itself")
-    return _statements(target, folder, title=False, seen=seen + (target,))
-
-
-def flatten(statements: list[list[str]]) -> list[tuple[str, str, list[str]]]:
-    """(flattened instance name, model, flattened terminal nodes) of every npn13G2 and sg13_lv device."""
-    subckts = {}
-    top = []
-    current = None
-    for tokens in statements:
-        if tokens[0] == ".subckt":
-            if len(tokens) < 2:
-                raise DcError("a .subckt line names no subcircuit")
-            if current is not None:
-                raise DcError(f"nested .subckt {tokens[1]} is not supported")
-            current = subckts[tokens[1]] = ([token for token in tokens[2:] if "=" not in token], [])
-        elif tokens[0] == ".ends":
-            current = None
-        else:
-            (current[1] if current is not None else top).append(tokens)
-
-    devices = []
-    _descend(top, "", {}, subckts, devices, ())
-    return devices
-
-
-def _descend(body: list, prefix: str, ports: dict, subckts: dict, devices: list, stack: tuple) -> None:
-    # ngspice grounds every node called gnd, subcircuit ports included, so a GND port never
-    # takes the parent's net.
-    def net(node: str) -> str:
-        return "0" if node in GROUND else ports.get(node, prefix + node)
-
-    for tokens in body:
-        if not tokens[0].startswith("x"):
-            continue
-        words = [token for token in tokens[1:] if "=" not in token]
-        if not words:
-            continue
-        name, model, nodes = prefix + tokens[0], words[-1], [net(node) for node in words[:-1]]
-
-        if model in subckts:
-            if model in stack:
-                raise DcError(f"{name}: {model} instantiates itself")
-            names, inner = subckts[model]
-            if len(nodes) != len(names):
-                raise DcError(f"{name} connects {len(nodes)} nodes to the {len(names)} ports of {model}")
-            _descend(inner, name + ".", dict(zip(names, nodes)), subckts, devices, stack + (model,))
-        elif model == NPN or model in LV:
-            if len(nodes) != 4:
-                raise DcError(f"{name} has {len(nodes)} terminals; {model} has 4")
-            devices.append((name, model, nodes))
-
-
 # RAW FILE
 
 def read_raw(path: Path) -> dict[str, float]:
     """Vectors of an ngspice ASCII raw file by lowercase name, such as v(xdut.n1) and i(vcc)."""
-    text = _read(path)
+    text = read_text(path)
     try:
         lines = text.splitlines()
         start, values = lines.index("Variables:"), lines.index("Values:")
@@ -232,15 +123,6 @@ def _worst(stresses) -> tuple[str, float]:
     return max(stresses, key=lambda pair: pair[1])
 
 
-def _read(path: Path) -> str:
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise DcError(f"{path} is missing") from None
-    except UnicodeDecodeError:
-        raise DcError(f"{path} is not a text file") from None
-
-
 # COMMAND
 
 class _Parser(argparse.ArgumentParser):
@@ -260,13 +142,13 @@ def main(argv=None) -> int:
         except re.error as error:
             raise DcError(f"--exempt: {error}") from None
 
-        devices = flatten(read_netlist(folder / "run.sp"))
+        devices = flatten(read_netlist(folder / "run.sp"), (NPN, *LV))
         values = read_raw(folder / "dc_op.raw")
         vcb = vcb_max(devices, values)
         vce = vce_max(devices, values, exempt)
         lv = lv_max(devices, values)
-        overhead, supplies = overhead_pct(_read(folder / "run.log"))
-    except (OSError, DcError) as error:
+        overhead, supplies = overhead_pct(read_text(folder / "run.log"))
+    except (OSError, NetlistError, DcError) as error:
         print(f"juro.post.dc: {error}", file=sys.stderr)
         return 1
 

@@ -1,13 +1,8 @@
-JURO bias mirror: ratios of the cell's hv PMOS mirrors at the trimmed code, one mismatch sample per run
+JURO bias mirror by device name: ratios of the cell's hv PMOS mirrors at the trimmed code, one mismatch sample per run
 
-.lib cornerHBT.lib hbt_typ
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../build/spice/juro_bias.spice
+.include header.spice
+.include juro_bias.spice
 .include trim_search.inc
-.param vdd=3.3
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2

@@ -27,7 +27,7 @@ every failure is still listed in `signoff/pending`, which CI prints after each r
 | `placements/` | one placement description per cell |
 | `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | pytest; `cases/` holds our own inputs, `faults/` the planted bugs |
+| `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` copies of files made elsewhere (such as an extracted netlist), `faults/` the planted bugs |
 | `doc/` | design notes and the design review |
 
 ## Placement descriptions
@@ -68,6 +68,13 @@ vertical drop on `drop` from each pin, with via stacks at both ends of every dro
 the x of its drop after `@`. A `[[pin]]` entry brings a port out to one side of the cell in a
 straight wire from an instance's pin, and the port's label sits at the cell's edge.
 
+An instance may also be a cell of its own (`cell = "juro_bias_ref"` in place of `primitive`),
+built from the description beside this one. Its ports are reached where its `[[pin]]` entries
+bring them to its edge. A port that it has on several pieces of metal and at no edge, such as the
+ring's GND, is reached on the piece nearest the route's first or last waypoint, or the trunk's
+drop, at the point of that piece's centre line nearest it. juro_bias straps its sub-cells' rings
+together this way.
+
 ```toml
 [[trunk]]
 net = "PG"
@@ -102,6 +109,10 @@ file, the key and the reason, and deletes any earlier views of that cell, for:
 - a parameter out of range, a boolean where a count is expected, or a number that is not finite;
 - a position, waypoint, width or size beyond 10,000 µm from the origin;
 - a placed cell named with a path, or two instances whose devices overlap;
+- a route or trunk to a placed cell's port on several pieces of metal with no waypoint or x to
+  choose one;
+- an rppd array whose dummy segment (DL or DR) no route, trunk or edge pin reaches, because LVS
+  drops shorted dummies and would not see it float;
 - a trunk with fewer than two pins, a pin on another net or a drop outside its pin, an edge pin
   from another net's pin, and any wire that shorts or comes too near another net.
 
@@ -137,7 +148,7 @@ reason).
 | configuration | cells | benches |
 |---|---|---|
 | `signoff/primitives.toml` | juro_npn_x4, juro_npn_x10, juro_mirror_npn_1x4, juro_mirror_hvp_1x1x1, juro_rppd_200, juro_rppd_300, juro_rppd_1k, juro_rppd_ladder, juro_cmim_100f, juro_cmim_200f, and the bias cell's laid-out sub-cells juro_bias_ref, juro_bias_dac and juro_bias_loop (DRC, LVS and extraction with wire resistance) | `benches/values.sp` |
-| `signoff/bias.toml` | juro_bias (schematic only for now) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, `trim.sp`, `mirror.sp`, and the study benches `span.sp` and `vbb.sp` |
+| `signoff/bias.toml` | juro_bias, assembled from the three sub-cells (DRC, LVS and extraction with wire resistance; signoff runs the benches on the extracted netlist) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, `trim.sp`, the command bench `python3 -m juro.post.mirror`, and the study benches `span.sp` and `vbb.sp`, which are run on the schematic (`--schematic`) |
 
 The bias benches drive the stacked core pair (Q1 and Q2 with RBB, Q2's collector on the supply
 through the bench's bias tee), so Q2's base current reaches VBB in every run. Every bench of the
@@ -147,7 +158,10 @@ cell includes the pair from `benches/bias/core_pair.inc` and the trim search fro
 `juro.post.values`, `juro.post.dc` (device stress and overhead), `juro.post.hold` (the error
 against the target over temperature) and `juro.post.trim` (range, step, monotonicity and the
 largest current of the DAC) turn what the decks print into the specification's figures, and `juro.rf` computes K, mu, Gmax and
-isolation from an ngspice S-parameter file (`python3 -m juro.rf FILE.raw`).
+isolation from an ngspice S-parameter file (`python3 -m juro.rf FILE.raw`). The mirror bench
+`juro.post.mirror` finds the units of the cell's three hv PMOS mirrors by their gate and drain
+nets, in the schematic or in the flat extracted netlist, and runs its own deck to print their
+ratio errors.
 
 benches/core holds the RF study of the unit core on the schematic: `sp.sp` with an ideal bias
 and `study.py` to run it over stabilising networks, corners and supplies, and `sp_bias.sp` with
