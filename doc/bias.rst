@@ -1039,3 +1039,6 @@ Not done yet
   BASE wire, which is the loop's edge pin and cannot be widened from the description.
 - The span and VBB study benches probe inner nets by their schematic names and run with
   ``--schematic`` only.
+- The startup bench's fast ramp still stops with a time step too small in an HBT model at one
+  corner in some extractions (slow, 3.63 V in a clean-clone ``make test`` run), because Magic
+  orders the extracted netlist differently from run to run. The row stays pending.

@@ -69,7 +69,7 @@ The figures of release 1 come from two runs on the commit that adds this note:
      - 1.200 V
    * - startup
      - at most 2 %
-     - 0.0007 % (fast, 3.63 V)
+     - 0.0007 % (fast, 3.63 V), but see below
    * - mirror_matching (stretch)
      - at most 3 %
      - 5.45 % (mean 2.47 %, sigma 0.99 %), unmet
@@ -80,6 +80,12 @@ schematic) compares the extracted cell with the schematic at each corner.
 
 What stands open
 ~~~~~~~~~~~~~~~~
+
+- The startup bench's 10 ns ramp stops with a time step too small in an HBT model at one corner
+  in some extractions. Magic orders the extracted netlist differently from run to run, and a
+  clean-clone ``make test`` run on the same commit failed at slow, 3.63 V, while the release run
+  met the row at every corner. The row stays in signoff/pending until the transient converges in
+  every extraction.
 
 - The stretch row mirror_matching is unmet (5.45 % against 3 %, mostly the systematic error from
   the unequal VDS of the mirror's input and output). It gates nothing but stays in
