@@ -723,7 +723,8 @@ Layout
 
 juro_bias is assembled from three sub-cells, each laid out whole by the compiler inside its own
 substrate ring, DRC and LVS clean on its own and extracted with wire resistance in the
-primitives sign-off run (``signoff run signoff/primitives.toml``):
+primitives release run (``signoff run signoff/primitives.toml --release --out
+build/signoff/primitives_release``, on the commit that assembled the cell):
 
 .. list-table::
    :header-rows: 1
@@ -738,12 +739,12 @@ primitives sign-off run (``signoff run signoff/primitives.toml``):
        into node A
      - 134.3 × 76.7 µm
      - 97
-     - 512 fF
+     - 515 fF
    * - juro_bias_dac
      - QDI with its degeneration, QDO, the cascode mnd, the seven legs and their switches
      - 61.8 × 79.5 µm
      - 133
-     - 339 fF
+     - 355 fF
    * - juro_bias_loop
      - QB1 to QB3, RB, the 200 fF at node A, the 1 kΩ, and the VBB regulator
      - 108.1 × 59.2 µm
@@ -754,13 +755,14 @@ The ports sit on the sides that face each other: the reference cell's DIN, VCAS 
 bottom edge above the DAC, its NO, PG and K on its right edge towards the loop, and the loop's
 VBB and BASE on its right edge towards the core. Matching is placed as follows:
 
-- QA and QB stand side by side in the same orientation, with R_PTAT next to QB's emitter; the
-  PMOS mirrors keep their common-centroid rows whole.
+- QA and QB stand side by side in the same orientation, with R_PTAT next to QB's emitter on a
+  1.6 µm wire. R_PTAT returns to QA's emitter on its own 3 µm wire. The PMOS mirrors keep their
+  common-centroid rows whole.
 - The DAC's seven legs stand in one row with the large legs in the middle, each with its dummies,
-  and each leg's switch units sit at its grounded end; DEO runs on a 1 µm Metal3 trunk over the
-  legs.
-- QB1 to QB3 stand side by side with the 200 fF next to QB2; QB1's emitter reaches RB and BASE on
-  0.8 µm Metal2, and VBB runs on a 1 µm Metal3 trunk.
+  and each leg's switch units sit at its grounded end. DEO runs on a 2 µm Metal3 trunk over the
+  legs, and QDI's degeneration returns to the switch sources on its own 2 µm wire.
+- QB1 to QB3 stand side by side with the 200 fF next to QB2. QB1's emitter reaches RB on 1.4 µm
+  Metal2 and Metal1, RB reaches BASE on 0.8 µm Metal2, and VBB runs on a 1 µm Metal3 trunk.
 
 The mirror into node A now has 36 µm units (20 output units, 720 µm in all), where the schematic
 had 40 µm: the kit's latch-up rule LU.a wants every point of P+ Activ within 20 µm of a well tie,
