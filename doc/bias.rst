@@ -678,6 +678,20 @@ supplies at 0 V instead of from an all-zero state (uic): with uic the fast ramp 
 a different corner in each of three extractions. The bench selects KLU in its control block just before
 each transient, because on the extracted cell KLU failed the trim search's operating points.
 
+Both ramps also run with a truncation-error tolerance of 1 (trtol; ngspice's default is 7). With
+7, the fast ramp at slow, 3.63 V stopped in 6 of 11 extractions of the same layout, each time in
+the same way: the solver took one 0.29 ns step from 9.03 to 9.32 ns, and no step from that point
+converged, down to 1.25e-21 s, in QDI (the DAC's input diode, whose base was at 0.55 V). Runs
+that passed reached 9.32 ns in steps of 0.05 to 0.21 ns. With trtol=1 the fast ramp ran to its end
+in all 11: the five extractions of the clean-clone runs at all ten corner and supply points, and
+six further extractions (``signoff run signoff/bias.toml --only pex``, run six times) at the three
+125 °C points slow 2.97 V, slow 3.63 V and hbt_slow_res_fast 3.63 V. These 68 runs ran the bench's
+trim search and its fast ramp only, outside signoff, and the largest difference they gave is
+0.0007 %. A twelfth extraction, in ``signoff sim signoff/bias.toml startup`` with both ramps, met
+the row at all ten points, 0.00068 % at worst (fast, 3.63 V). Magic names and orders the extracted
+nets differently from run to run, which is why one layout gives different extractions. Twelve
+extractions that pass do not prove that every extraction will.
+
 Span of the trim DAC
 --------------------
 
@@ -1041,6 +1055,5 @@ Not done yet
   BASE wire, which is the loop's edge pin and cannot be widened from the description.
 - The span and VBB study benches probe inner nets by their schematic names and run with
   ``--schematic`` only.
-- The startup bench's fast ramp still stops with a time step too small in an HBT model at one
-  corner in some extractions (slow, 3.63 V in a clean-clone ``make test`` run), because Magic
-  orders the extracted netlist differently from run to run. The row stays pending.
+- The startup bench's fast ramp converged in 12 extractions with trtol=1 (see Start-up). Other
+  extractions of the same layout may still differ, and no check covers every extraction.

@@ -22,17 +22,18 @@ Release 1 holds the layout primitives and the bias cell with its trim DAC:
    * - signoff/bias.toml
      - juro_bias, assembled from its three sub-cells
 
-The figures of release 1 come from two runs on the commit that adds this note:
+The figures of release 1 come from two runs:
 
-- ``signoff run signoff/primitives.toml --release --out build/signoff/primitives_release``, which
-  ends in SIGNOFF PASS. Every cell is DRC clean on the kit's deck, LVS-matched and extracted, the
-  sub-cells with wire resistance, and the value rows of the primitives and the ring fault pass.
+- ``signoff run signoff/primitives.toml --release --out build/signoff/primitives_release``, on the
+  commit that adds this note, which ends in SIGNOFF PASS. Every cell is DRC clean on the kit's
+  deck, LVS-matched and extracted, the sub-cells with wire resistance, and the value rows of the
+  primitives and the ring fault pass.
 - ``signoff run signoff/bias.toml --release --out build/signoff/bias_release``, on the extracted
-  juro_bias, which ends in SIGNOFF PASS. DRC, LVS, extraction, the LEF and the lock pass, all ten
-  binding rows are met and both faults are caught. The stretch row mirror_matching was not
-  measured in that run, because one sample's last operating point failed to converge; the bench
-  now reaches the trimmed code by a sweep, and its figure below comes from
-  ``signoff sim signoff/bias.toml mirror --samples 30`` on the same commit.
+  juro_bias, run again on the tree of the commit that gives the startup bench trtol=1, which ends
+  in SIGNOFF PASS (11 min here). DRC, LVS, extraction, the LEF and the lock pass, all ten binding
+  rows are met, both faults are caught, and the stretch row mirror_matching measures 5.45 %. The
+  figures below are that run's; the run on the commit that adds this note gave the same figures
+  to three digits, but left mirror_matching unmeasured.
 
 .. list-table:: Bias rows of release 1, extracted cell, worst over five corners and three supplies
    :header-rows: 1
@@ -69,7 +70,7 @@ The figures of release 1 come from two runs on the commit that adds this note:
      - 1.200 V
    * - startup
      - at most 2 %
-     - 0.0007 % (fast, 3.63 V), but see below
+     - 0.0007 % (fast, 3.63 V)
    * - mirror_matching (stretch)
      - at most 3 %
      - 5.45 % (mean 2.47 %, sigma 0.99 %), unmet
@@ -81,12 +82,9 @@ schematic) compares the extracted cell with the schematic at each corner.
 What stands open
 ~~~~~~~~~~~~~~~~
 
-- The startup bench's 10 ns ramp stops with a time step too small in an HBT model at one corner
-  in some extractions. Magic orders the extracted netlist differently from run to run, and a
-  clean-clone ``make test`` run on the same commit failed at slow, 3.63 V, while the release run
-  met the row at every corner. The row stays in signoff/pending until the transient converges in
-  every extraction.
-
+- The startup bench's 10 ns ramp stopped with a time step too small at slow, 3.63 V in 6 of 11
+  extractions of the same layout. It now runs with trtol=1 and converged in those 11 and in
+  a twelfth (bias cell note, Start-up), but no check covers every extraction that Magic may give.
 - The stretch row mirror_matching is unmet (5.45 % against 3 %, mostly the systematic error from
   the unequal VDS of the mirror's input and output). It gates nothing but stays in
   signoff/pending with a reason that starts with "tool:", because signoff only notes a stretch

@@ -24,8 +24,10 @@ vcore vcore 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 * KLU is chosen in the control block, just before each transient, because on the extracted cell it
 * failed the trim search's sweep. Each transient starts from its operating point with both supplies
 * at 0 V, not with uic, whose all-zero start stalled the fast ramp at some corners of the extracted
-* cell.
-.option method=gear cshunt=1e-15 reltol=1e-4
+* cell. A truncation-error tolerance of 1 (trtol, 7 by default) keeps the steps of the fast ramp
+* short: with 7, six of eleven extractions took a 0.29 ns step to 9.32 ns at slow, 3.63 V, from
+* which no step, however short, converged.
+.option method=gear cshunt=1e-15 reltol=1e-4 trtol=1
 
 .control
 * each analysis opens a plot of its own, so each result is kept in a variable at once
