@@ -358,10 +358,11 @@ short, the degeneration was lowered to about 0.25 V, the DAC runs at a quarter o
 The trim search is in benches/bias/trim_search.inc, which every bench of the cell includes. It
 sweeps all 64 codes at 27 °C, keeps the code whose current lies nearest the target, and writes
 that code back before the bench goes on at the corner's own temperature. The target, 17 mA, is set
-there once. The search first moved the code by successive approximation from the top bit, with
-one operating point per step. On the extracted cell some of those operating points failed to
-converge, while the sweep starts each point from its neighbour's solution. On the schematic both
-searches chose the same code at every corner and supply.
+there once. The trim bench reads its curve of all 64 codes at 27 °C from this same sweep rather
+than sweeping the codes a second time. The search first moved the code by successive
+approximation from the top bit, with one operating point per step. On the extracted cell some of
+those operating points failed to converge, while the sweep starts each point from its neighbour's
+solution. On the schematic both searches chose the same code at every corner and supply.
 
 Trim curve
 ~~~~~~~~~~

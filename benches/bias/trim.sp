@@ -33,9 +33,8 @@ let hot = top[33]
 echo "ic_top_ma__t_m40 = $&cold"
 echo "ic_top_ma__t_125 = $&hot"
 
-* every code at 27 C, in one sweep of the code
-option temp=27
-dc vcode 0 63 1
+* every code at 27 C: the trim search's own sweep, the run's first analysis (plot dc1)
+setplot dc1
 let ic = 1e3 * i(vic)
 let step = 0
 repeat 64
