@@ -14,7 +14,7 @@ REF = ROOT / "tests" / "fixtures" / "juro_bias_ref.spice"
 
 # juro_bias around the extracted juro_bias_ref, as the schematic places it
 WRAPPER = """
-.subckt juro_bias VCC GND VDD12 TRIM[0] TRIM[1] TRIM[2] TRIM[3] TRIM[4] TRIM[5] VBB BASE
+.subckt juro_bias VCC GND VDD12 TRIM[0] TRIM[1] TRIM[2] TRIM[3] TRIM[4] TRIM[5] TRIM[6] VBB BASE
 Xref VCC GND PG K DIN VCAS PN NO juro_bias_ref
 .ends
 """

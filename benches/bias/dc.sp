@@ -14,7 +14,7 @@ JURO bias dc: operating point of juro_bias at its trimmed code, driving the stac
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply
 vcore vcore 0 {vdd}

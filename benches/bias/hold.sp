@@ -14,7 +14,7 @@ JURO bias hold: collector current of Q1 under Q2 over temperature, juro_bias tri
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply
 vcore vcore 0 {vdd}
@@ -36,5 +36,7 @@ let value = ic[125]
 echo "ic_ma__t_85 = $&value"
 let value = ic[165]
 echo "ic_ma__t_125 = $&value"
+let peak = vecmax(ic)
+echo "ic_peak_ma = $&peak"
 .endc
 .end

@@ -12,7 +12,7 @@ JURO bias startup: collector current 5 us after VCC ramps from 0, for juro_bias 
 .param ramp=10n
 vcc vcc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply
 vcore vcore 0 dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -14,7 +14,7 @@ JURO bias trim: Q1's collector current at every code of the trim DAC, at 27 C
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply
 vcore vcore 0 {vdd}
@@ -25,22 +25,12 @@ vcore vcore 0 {vdd}
 * the circuit is still at the corner's own temperature. It is read from one sweep of the
 * temperature, because an operating point at 125 C taken straight after -40 C failed to converge
 * in some mismatch samples.
-alter vcode dc = 63
+alter vcode dc = 127
 dc temp -40 125 5
 let top = 1e3 * i(vic)
 let cold = top[0]
 let hot = top[33]
 echo "ic_top_ma__t_m40 = $&cold"
 echo "ic_top_ma__t_125 = $&hot"
-
-* every code at 27 C: the trim search's own sweep, the run's first analysis (plot dc1)
-setplot dc1
-let ic = 1e3 * i(vic)
-let step = 0
-repeat 64
-  let value = ic[step]
-  echo "ic_ma__code_$&step = $&value"
-  let step = step + 1
-end
 .endc
 .end

@@ -11,7 +11,7 @@ JURO bias vbb: output impedance and load step of the VBB regulator at the trimme
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply, with CBB and its 3 pH return at Q2's base
 vcore vcore 0 {vdd}

@@ -13,7 +13,7 @@ JURO core sp on juro_bias: Q1 and Q2 fed by the bias cell, trimmed at 27 C, S-pa
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb b1 juro_bias
+xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb b1 juro_bias
 
 * CORE, Q1's base fed through the cell's own RB
 xq1 c1 b1 0 0 npn13G2 Nx=10 le=0.9u we=0.07u

@@ -32,7 +32,7 @@ class Mirror:
 
 
 MIRRORS = (
-    Mirror("ratio_error_pct", gate="pn", input="pn", inputs=5, output="no", outputs=20, ratio=4),
+    Mirror("ratio_error_pct", gate="pn", input="pn", inputs=10, output="no", outputs=40, ratio=4),
     Mirror("ptat_ratio_error_pct", gate="pg", input="pg", inputs=2, output="din", outputs=2, ratio=1),
     Mirror("ctat_ratio_error_pct", gate="xref_pc", input="xref_pc", inputs=2, output="din", outputs=1, ratio=0.5),
 )
@@ -94,7 +94,7 @@ def deck(header: Path, netlist: Path, names: list[str]) -> str:
         "",
         "vcc vcc 0 {vdd}",
         "vdd12 vdd12 0 1.2",
-        "xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 vbb base juro_bias",
+        "xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias",
         "",
         "* CORE PAIR, fed from its own supply",
         "vcore vcore 0 {vdd}",
