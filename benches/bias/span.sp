@@ -1,5 +1,5 @@
 JURO bias span: the reference current that the trim DAC must reach at this corner and supply
-* juro_bias runs at the centre code 32 and drives the core pair. Beside it, a copy of the loop is
+* juro_bias runs at the centre code 64 and drives the core pair. Beside it, a copy of the loop is
 * fed by an ideal reference current, with QB1's collector on a copy of the cell's VBB and the copy
 * of Q1 held at the VCE of the real one. The ratio of the ideal currents that give the target and the centre
 * collector currents is the factor by which the DAC must move I_REF here.
@@ -12,11 +12,10 @@ JURO bias span: the reference current that the trim DAC must reach at this corne
 .include ../../build/spice/juro_bias.spice
 .param vdd=3.3 iref=400u
 .csparam target=17m
-.param top=1.70
 
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 1.2
-xdut vcc 0 vdd12 0 0 0 0 0 vdd12 vbb base juro_bias
+xdut vcc 0 vdd12 0 0 0 0 0 0 vdd12 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply
 vcore vcore 0 {vdd}
@@ -34,19 +33,6 @@ xrb ne lbase 0 rppd w=2u l=2.045u b=0
 elq1 vlq1 0 c1 0 1
 vlic vlq1 lc1 0
 xlq1 lc1 lbase 0 0 npn13G2 Nx=10
-
-* TOP OF THE SPAN: a second copy fed with top times the cell's own reference current, which is
-* read across a copy of the cell's 1 kOhm, so that the copy follows the reference over temperature
-bsense ns 0 v = top * (v(xdut.no) - v(xdut.xloop.na))
-xr1ks ns nsr 0 rppd w=2u l=7.445u b=0
-vsense nsr 0 0
-ftop vcc tna vsense 1
-xtqb2 tna tna tnm 0 npn13G2 Nx=1
-xtqb3 tnm tnm 0 0 npn13G2 Nx=1
-xtqb1 vbbcopy tna tne 0 npn13G2 Nx=1
-xtrb tne tbase 0 rppd w=2u l=2.045u b=0
-vtic vlq1 tc1 0
-xtq1 tc1 tbase 0 0 npn13G2 Nx=10
 
 * LOAD ON VBB: Q2's base current drawn or pushed in beyond what the core pair already does
 iload vbb 0 0
@@ -103,18 +89,5 @@ let reverse_mv = 1e3 * (op6.vbb_load - op4.v(vbb))
 echo "vbb_shift_forward_mv = $&forward_mv"
 echo "vbb_shift_reverse_mv = $&reverse_mv"
 
-* the top of the span at 27 C and at both ends of the temperature range, plots op7 to op9
-alter iload = 0
-op
-let ic_top = 1e3 * i(vtic)
-option temp=-40
-op
-let ic_top = 1e3 * i(vtic)
-option temp=125
-op
-let ic_top = 1e3 * i(vtic)
-echo "ic_top_ma__t_27 = $&op7.ic_top"
-echo "ic_top_ma__t_m40 = $&op8.ic_top"
-echo "ic_top_ma__t_125 = $&op9.ic_top"
 .endc
 .end
