@@ -37,7 +37,7 @@ def branches(values: dict, code: int) -> dict[str, float]:
     reference = (values["v(xdut.no)"] - values["v(xdut.xloop.na)"]) / R_1K
     return {
         "ptat core, DAC input, cascode bias, start-up kill, CTAT stack, error device": 8 * ptat,
-        "VBB regulator source": 12 * ptat,
+        "VBB regulator source": 14 * ptat,
         "ctat branch and its half copy": 1.5 * ctat,
         "DAC output": dac,
         "reference into node A": reference,
