@@ -60,11 +60,11 @@ def fails(captured, reason: str) -> bool:
 def test_flat_netlist_units_by_their_connections():
     found = find_units(MIRROR / "flat.spice")
     assert [mirror.figure for mirror, _, _ in found] == [mirror.figure for mirror in MIRRORS]
-    assert counts(found) == [(5, 20), (2, 2), (2, 1)]
+    assert counts(found) == [(10, 40), (2, 2), (2, 1)]
 
     (_, pna_in, pna_out), (_, ptat_in, ptat_out), (_, ctat_in, ctat_out) = found
-    assert names(pna_in) == ["x0", "x5", "x10", "x15", "x20"]
-    assert set(names(pna_out)) == {f"x{index}" for index in range(1, 25) if index % 5}
+    assert names(pna_in) == ["x0", "x5", "x10", "x15", "x20", "x40", "x45", "x50", "x55", "x60"]
+    assert set(names(pna_out)) == {f"x{index}" for index in [*range(1, 25), *range(38, 63)] if index % 5}
     assert [name for name, sign in pna_out if sign < 0] == ["x12"]  # written source first
     assert names(ptat_in) == ["x25", "x29"] and names(ptat_out) == ["x26", "x30"]
     assert names(ctat_in) == ["x27", "x31"] and names(ctat_out) == ["x28"]
@@ -72,11 +72,12 @@ def test_flat_netlist_units_by_their_connections():
 
 def test_hierarchical_netlist_units_by_their_connections():
     found = find_units(MIRROR / "hierarchical.spice")
-    assert counts(found) == [(5, 20), (2, 2), (2, 1)]
+    assert counts(found) == [(10, 40), (2, 2), (2, 1)]
 
     (_, pna_in, pna_out), (_, ptat_in, ptat_out), (_, ctat_in, ctat_out) = found
-    assert names(pna_in) == [f"xref.xpna.xs{slice}.xma" for slice in range(1, 6)]
+    assert names(pna_in) == [f"xref.{row}.xs{slice}.xma" for row in ("xpna", "xpna2") for slice in range(1, 6)]
     assert names(pna_out)[:5] == ["xref.xpna.xs1.xmb1", "xref.xpna.xs1.xmb2", "xref.xpna.xs1.xmb3", "xref.xpna.xs1.xmb4", "xref.xpna.xs2.xmb1"]
+    assert names(pna_out)[20] == "xref.xpna2.xs1.xmb1"
     assert names(ptat_in) == ["xref.xpmir.xm3", "xref.xpmir.xm4"]
     assert names(ptat_out) == ["xref.xpmir.xm2", "xref.xpmir.xm5"]
     assert names(ctat_in) == ["xref.xpctat.xm1", "xref.xpctat.xm3"]
@@ -85,12 +86,12 @@ def test_hierarchical_netlist_units_by_their_connections():
 
 
 def test_extracted_ref_cell_gives_every_unit(tmp_path):
-    # Magic's pieces of the port nets (PN__label7xt20) join their ports, and the inner net pc
+    # Magic's pieces of the port nets (PN__label6xt30) join their ports, and the inner net pc
     # becomes xref_pc one level up.
     path = tmp_path / "cell.spice"
     path.write_text(REF.read_text() + WRAPPER)
     found = find_units(path)
-    assert counts(found) == [(5, 20), (2, 2), (2, 1)]
+    assert counts(found) == [(10, 40), (2, 2), (2, 1)]
     assert all(re.fullmatch(r"xref\.x\d+", name) for _, inputs, outputs in found for name in names(inputs + outputs))
 
 
@@ -99,8 +100,8 @@ def test_extracted_ref_cell_gives_every_unit(tmp_path):
 @pytest.mark.parametrize(
     "line, reason",
     [
-        ("X7 NO PN VCC VCC", "ratio_error_pct: 19 sg13_hv_pmos units with gate pn drain into no, not 20"),
-        ("X10 PN PN VCC", "ratio_error_pct: 4 sg13_hv_pmos units with gate pn drain into pn, not 5"),
+        ("X7 NO PN VCC VCC", "ratio_error_pct: 39 sg13_hv_pmos units with gate pn drain into no, not 40"),
+        ("X10 PN PN VCC", "ratio_error_pct: 9 sg13_hv_pmos units with gate pn drain into pn, not 10"),
         ("X29 PG PG", "ptat_ratio_error_pct: 1 sg13_hv_pmos units with gate pg drain into pg, not 2"),
         ("X28 DIN", "ctat_ratio_error_pct: 0 sg13_hv_pmos units with gate xref_pc drain into din, not 1"),
     ],
@@ -174,10 +175,10 @@ def test_unset_variable_fails(tmp_path, monkeypatch, capsys, name):
 
 # LOG AND FIGURES
 
-# flat case: 5 and 20 units of the mirror into node A, 2 and 2 of PG, 2 and 1 of xref_pc
+# flat case: 10 and 40 units of the mirror into node A, 2 and 2 of PG, 2 and 1 of xref_pc
 INPUT = 1.0e-5
-CURRENTS = [INPUT] * 5 + [1.01e-5] * 20 + [INPUT] * 2 + [0.995e-5] * 2 + [INPUT] * 2 + [1.02e-5]
-CURRENTS[5 + 9] = -CURRENTS[5 + 9]  # x12, whose ids runs drain to source as written
+CURRENTS = [INPUT] * 10 + [1.01e-5] * 40 + [INPUT] * 2 + [0.995e-5] * 2 + [INPUT] * 2 + [1.02e-5]
+CURRENTS[10 + 9] = -CURRENTS[10 + 9]  # x12, whose ids runs drain to source as written
 
 
 def test_figures_from_a_hand_set_log(tmp_path, monkeypatch, capsys):
@@ -194,21 +195,21 @@ def test_deck_reads_every_unit_by_its_flattened_name(tmp_path, monkeypatch, caps
     assert f".include {tmp_path / 'header.spice'}\n.include {tmp_path / 'cell.spice'}\n" in deck
     assert f".include {ROOT / 'benches' / 'bias' / 'core_pair.inc'}" in deck
     probes = re.findall(r"^let unit_(\d+) = @n\.xdut\.(\S+)\.nsg13_hv_pmos\[ids\]$", deck, re.M)
-    assert len(probes) == 32
-    assert probes[0] == ("0", "x0") and probes[14] == ("14", "x12") and probes[31] == ("31", "x28")
+    assert len(probes) == 57
+    assert probes[0] == ("0", "x0") and probes[19] == ("19", "x12") and probes[56] == ("56", "x28")
 
 
 @pytest.mark.parametrize(
     "printed, reason",
     [
-        (log(CURRENTS[:-1]), "the log prints no current for unit_31"),
+        (log(CURRENTS[:-1]), "the log prints no current for unit_56"),
         (log(CURRENTS).replace("unit_3 = 1.000000000000e-05", "unit_3 = 1.0.0e-05"), "unreadable current in 'unit_3 = 1.0.0e-05'"),
         (log(CURRENTS).replace("unit_3 = 1.000000000000e-05", "unit_3 = nan"), "'unit_3 = nan' is not a finite current"),
         (log(CURRENTS).replace("unit_3 = 1.000000000000e-05", "unit_3 1.0e-05"), "unparsed line 'unit_3 1.0e-05'"),
         (log(CURRENTS).replace("unit_3 = 1.000000000000e-05", "unit_3 = 1.0e-05 A"), "unparsed line"),
         (log(CURRENTS) + "unit_7 = 1.0e-05\n", "the log prints unit_7 more than once"),
-        (log(CURRENTS) + "unit_32 = 1.0e-05\n", "the log prints unit_32, but the deck reads 32 units"),
-        (log([0.0] * 32), "ratio_error_pct: no current flows in the input units"),
+        (log(CURRENTS) + "unit_57 = 1.0e-05\n", "the log prints unit_57, but the deck reads 57 units"),
+        (log([0.0] * 57), "ratio_error_pct: no current flows in the input units"),
         ("", "the log prints no current for unit_0, unit_1"),
     ],
 )

@@ -39,10 +39,11 @@ Xmd4 S S S NW sg13_hv_pmos w=4.0u l=2.0u ng=1 m=1
 Xpmir PG X DIN PG VCC VCC GND juro_mirror_pmir
 Xpctat PC DIN PC VCC VCC GND juro_mirror_aba
 Xpna PN NO PN VCC VCC GND juro_mirror_pna
+Xpna2 PN NO PN VCC VCC GND juro_mirror_pna
 Xmct PC VT2 SCT GND sg13_hv_nmos w=4.0u l=2.0u ng=1 m=1
 .ends
 
-.subckt juro_bias VCC GND VDD12 TRIM[0] TRIM[1] TRIM[2] TRIM[3] TRIM[4] TRIM[5] VBB BASE
+.subckt juro_bias VCC GND VDD12 TRIM[0] TRIM[1] TRIM[2] TRIM[3] TRIM[4] TRIM[5] TRIM[6] VBB BASE
 Xref VCC GND PG DIN PN NO juro_bias_ref
 Xmpv VBB PG VCC VCC sg13_hv_pmos w=8.0u l=2.0u ng=1 m=1
 Xqdi DIN DIN DEI GND npn13G2 Nx=1 le=0.9u we=0.07u
