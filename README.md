@@ -153,15 +153,23 @@ reason).
 The bias benches drive the stacked core pair (Q1 and Q2 with RBB, Q2's collector on the supply
 through the bench's bias tee), so Q2's base current reaches VBB in every run. Every bench of the
 cell includes the pair from `benches/bias/core_pair.inc` and the trim search from
-`benches/bias/trim_search.inc`, which drives TRIM[5:0] and trims Q1 to the 17 mA target at
-27 °C before the bench runs at the corner's temperature. The post scripts
-`juro.post.values`, `juro.post.dc` (device stress and overhead), `juro.post.hold` (the error
-against the target over temperature) and `juro.post.trim` (range, step, monotonicity and the
-largest current of the DAC) turn what the decks print into the specification's figures, and `juro.rf` computes K, mu, Gmax and
-isolation from an ngspice S-parameter file (`python3 -m juro.rf FILE.raw`). The mirror bench
-`juro.post.mirror` finds the units of the cell's three hv PMOS mirrors by their gate and drain
-nets, in the schematic or in the flat extracted netlist, and runs its own deck to print their
-ratio errors.
+`benches/bias/trim_search.inc`, which sweeps TRIM[6:0] over all 128 codes at 27 °C, prints Q1's
+current at every code and keeps the code nearest the 17 mA target before the bench runs at the
+corner's temperature. The post scripts turn what the decks print into figures:
+
+| script | figures |
+|---|---|
+| `juro.post.values` | the array cells' values against their stated values |
+| `juro.post.dc` | device stress (vcb_max_v, vce_max_v, lv_max_v) and overhead_pct |
+| `juro.post.trim` | range about code 64, largest step, monotonicity, the largest current of any code (ic_max_ma), the top code's current at 27 °C (ic_ceiling_ma) and the largest current over the codes that a successive-approximation search tries (ic_search_max_ma) |
+| `juro.post.hold` | the error against the target over temperature (ic_error_pct), the drift, how far inside the DAC's range the target lies in steps (range_margin_steps), ic_search_max_ma and the trimmed code's largest current over temperature (ic_peak_ma) |
+| `juro.post.mirror` | the ratio errors of the cell's three hv PMOS mirrors, whose units it finds by their gate and drain nets in the schematic or in the flat extracted netlist; it runs its own deck |
+
+`juro.rf` computes K, mu, Gmax and isolation from an ngspice S-parameter file
+(`python3 -m juro.rf FILE.raw`). Besides the specification's rows, signoff/bias.toml holds rows of
+our own: the trimmed current and the target's margin inside the DAC's range in 30 mismatch
+samples at slow, 2.97 V and at fast, 3.63 V, NPN13G2_ICMAX at the trimmed code and at the search's
+trial codes, and the ceiling of the reference path at slow, 2.97 V.
 
 benches/core holds the RF study of the unit core on the schematic: `sp.sp` with an ideal bias
 and `study.py` to run it over stabilising networks, corners and supplies, and `sp_bias.sp` with
