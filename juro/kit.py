@@ -193,3 +193,23 @@ def _pcell_metal(name: str, key: tuple) -> tuple:
             label = label or next((text for text, (_, pin) in geometry.pins.items() if box.inside(pin)), "")
             found.append((layer, box, label))
     return tuple(found)
+
+
+def pcell_drawn(name: str, params: dict, layer: str) -> tuple:
+    """Drawn shapes of a PCell on one layer, merged, as DBoxes from left to right."""
+    return _pcell_drawn(name, _key(params), layer)
+
+
+@cache
+def _pcell_drawn(name: str, key: tuple, layer: str) -> tuple:
+    import klayout.db as db
+
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name, "SG13_dev", dict(key))
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return ()
+    boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()]
+    return tuple(sorted(boxes, key=lambda box: (box.left, box.bottom)))

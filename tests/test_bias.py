@@ -13,9 +13,10 @@ R_PTAT = 4 * segment_ohm(2.0, 4.935)
 R_CTAT = 4 * segment_ohm(1.0, 35.0)
 R_1K = segment_ohm(2.0, 7.445)
 
-# trim DAC legs: the base leg and one leg for each bit, switch resistance left out (about 1.3 %)
-BASE = 3 / segment_ohm(0.5, 30.22)
-BITS = [parallel / (series * segment_ohm(0.5, 27.67)) for series, parallel in ((8, 1), (4, 1), (2, 1), (1, 1), (1, 2), (1, 4))]
+# trim DAC legs: the base leg and one leg for each fine bit, switch resistance left out. The range
+# bit TRIM[6] sets the voltage across the legs, not their conductance.
+BASE = 4 / segment_ohm(0.5, 42.86)
+BITS = [parallel / (series * segment_ohm(0.5, 37.5)) for series, parallel in ((8, 1), (4, 1), (2, 1), (1, 1), (1, 2), (1, 4))]
 
 
 def dac_siemens(code: int) -> float:

@@ -71,6 +71,27 @@ def test_one_unit_gate_rail_meets_metal1_area():
         assert rail.area() >= 0.09
 
 
+@pytest.mark.parametrize("unit, pcell, thick", [("sg13_lv_pmos", "pmos", False), ("sg13_hv_pmos", "pmosHV", True)])
+def test_pmos_units_sit_in_a_tied_well_and_only_hv_ones_get_thick_oxide(unit, pcell, thick):
+    import klayout.db as db
+
+    from juro.layout import build_layout
+    from juro.primitives.mirror_array import mos_array
+
+    cell = mos_array(unit=unit, w=1.0, l=0.13 if unit == "sg13_lv_pmos" else 0.4, devices=2)
+    assert [(device.model, device.pcell, device.nets) for device in cell.devices] == [(unit, pcell, ("D", "G", "S", "NW"))] * 2
+    assert cell.ports == ["D", "G", "S", "NW", "SUB"]
+    assert [pin.layer for pin in cell.pins if pin.net == "NW"] == ["Metal1"]
+    layout = build_layout(cell)
+    top = layout.cell(cell.name)
+
+    def drawn(number):
+        return db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+
+    assert not drawn(31).is_empty()  # NWell
+    assert drawn(44).is_empty() is not thick  # ThickGateOx, which marks thick-oxide devices only
+
+
 @pytest.mark.parametrize("length", [3.0, 7.77, 12.345, 25.005, 61.78])
 def test_ring_contacts_keep_their_spacing_at_every_offset(length):
     from juro.primitives.guard_ring import _contact_row

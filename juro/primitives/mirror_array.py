@@ -3,16 +3,18 @@ import math
 import klayout.db as db
 
 from juro.cell import Cell, Device, ParameterError, Pin, check_count
-from juro.kit import CONT_SIZE, GRID, METAL_AREA, VIA_SIZE, pcell_geometry, snap
+from juro.kit import CONT_SIZE, GRID, METAL_AREA, VIA_SIZE, pcell_drawn, pcell_geometry, snap
 from juro.primitives.guard_ring import _contact_row
 from juro.primitives.npn_array import EMITTER_LENGTH, EMITTER_WIDTH
 from juro.primitives.pattern import parse_pattern
 
-UNITS = ("npn13G2", "sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos")
+UNITS = ("npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+# pmos: in an n-well with a tie (pin NW); thick: ThickGateOx, which marks the hv devices only
 MOS = {
-    "sg13_lv_nmos": {"pcell": "nmos", "w_min": 0.15, "l_min": 0.13, "kind": "lvn"},
-    "sg13_hv_nmos": {"pcell": "nmosHV", "w_min": 0.30, "l_min": 0.45, "kind": "hvn"},
-    "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40, "kind": "hvp"},
+    "sg13_lv_nmos": {"pcell": "nmos", "w_min": 0.15, "l_min": 0.13, "kind": "lvn", "pmos": False, "thick": False},
+    "sg13_lv_pmos": {"pcell": "pmos", "w_min": 0.15, "l_min": 0.13, "kind": "lvp", "pmos": True, "thick": False},
+    "sg13_hv_nmos": {"pcell": "nmosHV", "w_min": 0.30, "l_min": 0.45, "kind": "hvn", "pmos": False, "thick": True},
+    "sg13_hv_pmos": {"pcell": "pmosHV", "w_min": 0.30, "l_min": 0.40, "kind": "hvp", "pmos": True, "thick": True},
 }
 M1_AREA_MIN = METAL_AREA["Metal1"] + GRID  # M1.d, with room for the grid
 TAP_REACH = 18.0  # the tallest unit that one tie above the gate rail keeps within LU.a
@@ -157,12 +159,16 @@ def _mos_row(
 ) -> Cell:
     pcell = {"w": f"{w}u", "l": f"{l}u", "ng": 1}
     geometry = pcell_geometry(MOS[unit]["pcell"], pcell)
-    strips = sorted(geometry.pin_boxes["Metal1"], key=lambda box: box.left)
+    strips, gates = geometry.pin_boxes.get("Metal1"), geometry.pin_boxes.get("GatPoly")
+    if not strips or not gates:
+        # the lv pmos PCell draws its S, D and G pins on the drawing layers, not on the pin layers
+        strips, gates = pcell_drawn(MOS[unit]["pcell"], pcell, "Metal1"), pcell_drawn(MOS[unit]["pcell"], pcell, "GatPoly")
+    strips = sorted(strips, key=lambda box: box.left)
     source, drain = strips[0], strips[-1]
-    gate = geometry.pin_boxes["GatPoly"][0]
+    gate = gates[0]
     activ_width = drain.right + 0.07
     pitch = _pitch(pitch, activ_width + 1.0)
-    pmos = unit == "sg13_hv_pmos"
+    pmos = MOS[unit]["pmos"]
     bulk = "NW" if pmos else "SUB"
     letters = sorted(set(row))
     drains = {letter: f"D{letter}" if dummies else "D" for letter in letters}
@@ -222,15 +228,17 @@ def _mos_row(
     outline.right += slots[-1][0]
     if pmos:
         right = slots[-1][0] + activ_width
-        outline += _well_tap(cell, outline, gate_row.top + 0.4, right, pad_bottom - 0.4 if w > TAP_REACH else None)
-    elif unit == "sg13_hv_nmos":
+        below = pad_bottom - 0.4 if w > TAP_REACH else None
+        outline += _well_tap(cell, outline, gate_row.top + 0.4, right, below, MOS[unit]["thick"])
+    elif MOS[unit]["thick"]:
         cell.add("ThickGateOx", outline)
     cell.boundary = outline
     return cell
 
 
-def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float, below: float | None = None) -> db.DBox:
-    """NWell and thick oxide over the whole row, with an n+ tap strip above the gate rail.
+def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float, below: float | None = None,
+              thick: bool = True) -> db.DBox:
+    """NWell over the whole row, and thick oxide for hv units, with an n+ tap strip above the gate rail.
 
     Units taller than TAP_REACH get a second strip under their source and drain pads, joined to
     the first by a Metal1 column past the row's end, because LU.a wants every point of P+ Activ
@@ -250,7 +258,8 @@ def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float, below: 
             cell.add("Cont", db.DBox(x, tap.bottom + inset, x + CONT_SIZE, tap.bottom + inset + CONT_SIZE))
     well = db.DBox(outline.left, min(outline.bottom, taps[-1].bottom - 0.62), max(outline.right, taps[0].right + 0.62),
                    taps[0].top + 0.62)
-    cell.add("ThickGateOx", well)
+    if thick:
+        cell.add("ThickGateOx", well)
     cell.add("NWell", well, "NW")
     return well
 

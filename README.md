@@ -121,18 +121,20 @@ file, the key and the reason, and deletes any earlier views of that cell, for:
 | primitive | parameters | pins |
 |---|---|---|
 | `npn_array` | `emitters` (1 to 10), `devices` (1 to 16), `pitch` | C and B on Metal1, E on Metal2 |
-| `mirror_array` | `unit` (npn13G2, sg13_lv_nmos, sg13_hv_pmos), `pattern`, `ratio`, `w`, `l`, `pitch` | CA, CB ... or DA, DB ... on Metal3, B or G on Metal1, E on Metal2 or S on Metal3, NW on Metal1 |
+| `mirror_array` | `unit` (npn13G2, sg13_lv_nmos, sg13_lv_pmos, sg13_hv_pmos), `pattern`, `ratio`, `w`, `l`, `pitch` | CA, CB ... or DA, DB ... on Metal3, B or G on Metal1, E on Metal2 or S on Metal3, NW on Metal1 |
 | `rppd_array` | `w`, `l`, `series`, `parallel`, `taps`, `spacing` | P, N and T1 ... on Metal1, dummies DL and DR on Metal1 |
 | `cmim_array` | `w`, `l`, `rows`, `columns` | PLUS on TopMetal1, MINUS on Metal5 |
-| `mos_array` | `unit` (sg13_lv_nmos, sg13_hv_nmos, sg13_hv_pmos), `w`, `l`, `devices`, `pitch` | D and S on Metal3, G on Metal1, NW on Metal1 |
+| `mos_array` | `unit` (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), `w`, `l`, `devices`, `pitch` | D and S on Metal3, G on Metal1, NW on Metal1 |
 | ring | `width`, `clearance` | the ring's net on Metal1 |
 
 Sizes are in um. Every primitive with devices also has the pin SUB, which is reached through the
-substrate and must sit on the ring's net. A mirror pattern is a row of letters with a common
-centroid (ABBA, BBABB, ABCCBA), and the ratio must match its letter counts. Each pattern gets a
-shorted dummy unit at both ends. The mirror array places one row, so two-row patterns such as
-ABAB BABA are refused for now. The diode connection of a mirror is left to the cell that uses it.
-rppd dummies are routed to the ring with `to = "ring"`.
+substrate and must sit on the ring's net. The PMOS units (sg13_lv_pmos and sg13_hv_pmos) sit in an
+n-well with an n+ tie above their gate rail, which is the pin NW; only the hv units are covered by
+ThickGateOx. A mirror pattern is a row of letters with a common centroid (ABBA, BBABB, ABCCBA), and
+the ratio must match its letter counts. Each pattern gets a shorted dummy unit at both ends. The
+mirror array places one row, so two-row patterns such as ABAB BABA are refused for now. The diode
+connection of a mirror is left to the cell that uses it. rppd dummies are routed to the ring with
+`to = "ring"`.
 
 The compiler states a value for each array: the emitter count, the mirror ratio, the resistance
 from the process specification's sheet resistance (260 ohm/sq), line width delta (6 nm) and
