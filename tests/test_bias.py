@@ -13,14 +13,17 @@ R_PTAT = 4 * segment_ohm(2.0, 4.935)
 R_CTAT = 4 * segment_ohm(1.0, 35.0)
 R_1K = segment_ohm(2.0, 7.445)
 
-# trim DAC legs: the base leg and one leg for each fine bit, switch resistance left out. The range
-# bit TRIM[6] sets the voltage across the legs, not their conductance.
+# trim DAC legs: the base leg and one leg for each fine bit. The range bit TRIM[6] sets the voltage
+# across the legs, not their conductance.
 BASE = 4 / segment_ohm(0.5, 42.86)
 BITS = [parallel / (series * segment_ohm(0.5, 37.5)) for series, parallel in ((8, 1), (4, 1), (2, 1), (1, 1), (1, 2), (1, 4))]
 
 
-def dac_siemens(code: int) -> float:
-    return BASE + sum(leg for bit, leg in enumerate(BITS) if code >> bit & 1)
+def dac_output(values: dict, code: int) -> float:
+    """Current of the legs that the code switches on, from the drop across each leg."""
+    head = values["v(xdut.xdac.deo)"]
+    legs = [("dlb", BASE)] + [(f"dl{bit}", leg) for bit, leg in enumerate(BITS) if code >> bit & 1]
+    return sum((head - values[f"v(xdut.xdac.{node})"]) * siemens for node, siemens in legs)
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +37,7 @@ def branches(values: dict, code: int) -> dict[str, float]:
     """Supply current of each branch, from node voltages across the cell's resistors."""
     ptat = values["v(xdut.xref.qbe)"] / R_PTAT
     ctat = values["v(xdut.xref.sct)"] / R_CTAT
-    dac = values["v(xdut.xdac.deo)"] * dac_siemens(code)
+    dac = dac_output(values, code)
     reference = (values["v(xdut.no)"] - values["v(xdut.xloop.na)"]) / R_1K
     return {
         "ptat core, DAC input, cascode bias, start-up kill, CTAT stack, error device": 8 * ptat,
