@@ -4,9 +4,10 @@ import pytest
 
 from juro.cli import build
 from juro.post.dc import overhead_pct, read_raw
+from juro.post.mirror import main as mirror_bench
 from juro.primitives.rppd_array import segment_ohm
 from juro.spice import run
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 # resistors of juro_bias as its description draws them, at the typical corner
 R_PTAT = 4 * segment_ohm(2.0, 4.935)
@@ -61,7 +62,18 @@ def test_overhead_matches_the_sum_of_its_branches(dc):
     assert currents["supply_ma__vdd12"] == pytest.approx(0, abs=1e-6)
 
 
-def test_node_a_gets_four_times_the_dac_output(dc):
+def test_node_a_gets_the_dac_output_through_the_mirror(dc, tmp_path, monkeypatch, capsys):
+    # The mirror into node A is 1:4, and its output runs a few percent high at typ because it sees
+    # a larger VDS than its diode-connected input. The mirror bench measures that error from the
+    # units' drain currents, a second simulation; the branches read it from the drops across the
+    # legs and the 1 kOhm.
     printed, values = dc
     found = branches(values, code(printed))
-    assert found["reference into node A"] == pytest.approx(4 * found["DAC output"], rel=0.03)
+    from_branches = 100 * (found["reference into node A"] / (4 * found["DAC output"]) - 1)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_typ.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "build" / "spice" / "juro_bias.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mirror_bench() == 0
+    bench = float(re.search(r"^ratio_error_pct = (\S+)$", capsys.readouterr().out, re.M).group(1))
+    assert from_branches == pytest.approx(bench, abs=1.0)
