@@ -9,7 +9,7 @@ WIDTH_DELTA_UM = 0.006
 CONTACT_OHM_UM = 35.0
 W_MIN = 0.5
 L_MIN = 0.5
-SPACING_MIN = 0.4  # the PCell's salicide block reaches 0.2 um past the body on each side
+SPACING_MIN = 0.82  # salicide blocks reach 0.2 um past each body and Sal.b wants 0.42 um between them
 
 
 def segment_ohm(w: float, l: float) -> float:
@@ -34,7 +34,7 @@ def rppd_array(
     if taps and series < 2:
         raise ParameterError("taps", "a chain of one segment has no tap")
     if isinstance(spacing, bool) or not isinstance(spacing, (int, float)) or spacing < SPACING_MIN - 1e-9:
-        raise ParameterError("spacing", f"{spacing!r} um lets the segments overlap (least {SPACING_MIN} um)")
+        raise ParameterError("spacing", f"{spacing!r} um brings the segments' salicide blocks closer than Sal.b allows (least {SPACING_MIN} um)")
 
     pcell = {"w": f"{w}u", "l": f"{l}u", "b": 0}
     geometry = pcell_geometry("rppd", pcell)

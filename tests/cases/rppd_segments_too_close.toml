@@ -1,5 +1,5 @@
-# expect: instance.x.params.spacing | 0.2 um lets the segments overlap
-cell = "rppd_segments_overlap"
+# expect: instance.x.params.spacing | 0.2 um brings the segments' salicide blocks closer than Sal.b allows
+cell = "rppd_segments_too_close"
 kit = "ihp-sg13g2"
 ports = ["P", "N", "GND"]
 
