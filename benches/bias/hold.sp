@@ -21,22 +21,31 @@ vcore vcore 0 {vdd}
 .include core_pair.inc
 
 .control
-* The trimmed code stays put while the temperature sweeps from -40 to 125 C in 1 C steps, so that
+* The trimmed code stays put while the temperature sweeps from -40 to 125 C in 5 C steps, so that
 * each point starts from its neighbour's solution: on the extracted cell, single operating points
-* at 125 C failed to converge in the trim bench. T names carry m for minus.
-dc temp -40 125 1
+* at 125 C failed to converge in the trim bench. The sweep holds -40, -15, 85 and 125 C. 27 C is
+* the trim search's own point at the trimmed code, in the search's plot dc1. T names carry m for
+* minus.
+setplot dc1
+let search_ma = 1e3 * i(vic)
+let value = search_ma[$code]
+set ic27 = "$&value"
+echo "ic_ma__t_27 = $ic27"
+
+dc temp -40 125 5
 let ic = 1e3 * i(vic)
 let value = ic[0]
 echo "ic_ma__t_m40 = $&value"
-let value = ic[25]
+let value = ic[5]
 echo "ic_ma__t_m15 = $&value"
-let value = ic[67]
-echo "ic_ma__t_27 = $&value"
-let value = ic[125]
+let value = ic[25]
 echo "ic_ma__t_85 = $&value"
-let value = ic[165]
+let value = ic[33]
 echo "ic_ma__t_125 = $&value"
 let peak = vecmax(ic)
+if $ic27 > peak
+  let peak = $ic27
+end
 echo "ic_peak_ma = $&peak"
 .endc
 .end
