@@ -42,16 +42,15 @@ def run(table=TABLE, code="50", peak="17.4") -> str:
 
 # ERROR AND DRIFT
 def test_recorded_run_matches_hand_calculation():
-    # typ, 3.3 V, trimmed to code 24: 17.0998 mA at 27 degC, 17.2767 mA at 125 degC, target 17 mA
+    # typ, 3.3 V, trimmed to code 63: 16.9432 mA at 27 degC, 17.1367 mA at 125 degC, target 17 mA
     currents = read_currents(RECORDED)
     value, where = error_pct(currents, read_single(RECORDED, TARGET, "target_ma"))
     assert where == 125
-    assert value == pytest.approx(100 * (17.2767 / 17 - 1), rel=1e-9)
+    assert value == pytest.approx(100 * (17.1367 / 17 - 1), rel=1e-9)
     drift, _ = drift_pct(currents)
-    assert drift == pytest.approx(100 * (17.2767 / 17.0998 - 1), rel=1e-9)
+    assert drift == pytest.approx(100 * (17.1367 / 16.9432 - 1), rel=1e-9)
 
 
-@pytest.mark.skip(reason="recorded run of the 6-bit DAC; replaced when the 7-bit cell is recorded")
 def test_trim_search_agrees_with_the_trim_bench():
     # The trim bench of the same corner is a second simulation: the code the hold bench's search
     # chose must be the one nearest the target in its table, at the same current.
@@ -237,3 +236,12 @@ def test_search_current_agrees_with_the_trim_bench(tmp_path, capsys, code):
     assert trim.main([str(path)]) == 0
     trimmed = printed_figures(capsys.readouterr().out)["ic_search_max_ma"]
     assert held == trimmed == (TABLE[64] if code == "33" else 30.0)
+
+
+def test_recorded_range_margin_matches_hand_calculation():
+    # typ, 3.3 V: 8.85244 and 9.03865 mA at codes 0 and 1, 32.0465 and 32.2101 mA at 126 and 127;
+    # the bottom end is the nearer, (17 - 8.85244) / (9.03865 - 8.85244) = 43.75 steps
+    table, _ = read_table(RECORDED)
+    value, end = range_margin_steps(table, read_single(RECORDED, TARGET, "target_ma"))
+    assert value == pytest.approx((17 - 8.85244) / (9.03865 - 8.85244), rel=1e-6)
+    assert (32.2101 - 17) / (32.2101 - 32.0465) > value
