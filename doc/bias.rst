@@ -793,9 +793,10 @@ towards Q1 and Q2, and the DAC sits under the reference, so that TRIM[5:0] and V
 bottom side. The cell measures 248.3 × 164.2 µm (40,764 µm²). The lower right quarter under the
 loop stays empty, because the loop is much wider than the DAC.
 
-- An 8 µm channel between reference and DAC carries DIN, PN and VCAS on three Metal3 tracks at
+- A 6.8 µm channel between reference and DAC carries DIN, PN and VCAS on three Metal3 tracks at
   2 µm pitch, with Metal2 drops from the reference and Metal4 or Metal2 drops onto the DAC.
-- A 6 µm channel between reference and loop carries NO, K and PG on Metal2 drops.
+- A 6 µm channel between reference and loop carries K and PG on Metal2 drops. NO crosses it
+  straight on 3.5 µm Metal4, between two pins that face each other (see Reference path wiring).
 - VCC runs from the reference's 3 µm TopMetal1 pin over the loop on TopMetal1 and drops on Metal2
   to the loop's VCC pin.
 - The sub-cells' rings are strapped on 2 µm Metal1 across both channels, twice each, so GND is
@@ -836,6 +837,53 @@ loop stays empty, because the loop is much wider than the DAC.
 The compiler reaches a placed cell's port at the pin that the cell brings to its edge. The rings
 have no edge pin, so each strap names a waypoint in the channel, and the compiler takes the ring
 side nearest it.
+
+Reference path wiring
+~~~~~~~~~~~~~~~~~~~~~
+
+At the top code, at slow, 2.97 V and 27 °C, I_REF is about 0.95 mA and the output units of pna
+and pna2 have only about 0.14 V of VSD left. Every millivolt lost in the wiring of VCC to their
+sources, or of NO from their drains to the 1 kΩ, then costs collector current, and the row
+trim_ceiling (22.5 mA) was missed on the extraction. We read the drops from an operating point of
+the extracted juro_bias at that corner, with TRIM[6:0] at 1.2 V and the core pair, and the current
+from ``signoff sim signoff/bias.toml trim --corner slow --at vdd=2.97 --samples 0``.
+
+.. list-table:: I_REF path on the extraction, slow, 2.97 V, 27 °C, top code
+   :header-rows: 1
+
+   * - quantity
+     - before
+     - now
+   * - VCC port to the sources of the 40 output units
+     - 17.4 to 18.5 mV
+     - 1.4 to 1.9 mV
+   * - output units' drains to the head of the 1 kΩ (NO)
+     - 19.1 to 20.8 mV
+     - 3.7 to 4.2 mV
+   * - least VSD of an output unit
+     - 0.129 V
+     - 0.140 V
+   * - Q1's current (ic_ceiling_ma)
+     - 22.39 mA
+     - 22.62 mA
+
+Most of the old drop sat in a few places. VCC reached the source straps only through the well
+ties and four 0.6 µm wires with one via on each level (12 mV in one step), and Magic put 18.3 Ω
+between the junction of the two rows' NO wires and the head of the 1 kΩ, mostly in 1 µm Metal2, a
+Metal4 to Metal2 stack and the head of the 2 µm segment, which held two vias. The layout now
+differs as follows, with the same devices and values:
+
+- VCC comes down over both rows on 6 µm TopMetal1 and enters each source strap through a via
+  stack at its middle.
+- pna and pna2 have 0.8 µm straps (``strap = 0.8``), so a stack on a strap holds two rows of vias
+  and each strap drops half as much. Their straps reach 1.2 µm further down, and the reference is
+  placed 1.2 µm lower, so that it grew at the bottom only.
+- NO joins the two rows on 3.5 µm Metal4 near their right end and leaves the reference at the
+  height of the loop's NO pin. From the rows' junction to the head of the 1 kΩ it has 2.5 Ω,
+  1.6 Ω of it in the Metal1 landing and the head.
+- The 1 kΩ is 4 × 15.135 µm (999.8 Ω as the compiler states it, against 1000.0 Ω for 2 × 7.445
+  µm) and lies under ck. NO lands on its head on Metal1 and changes to Metal4 through a full via
+  array beside it, because a stack on the head's contact bar holds a single column of vias.
 
 Extracted cell against the schematic
 ------------------------------------
@@ -1056,5 +1104,9 @@ Not done yet
   BASE wire, which is the loop's edge pin and cannot be widened from the description.
 - The span and VBB study benches probe inner nets by their schematic names and run with
   ``--schematic`` only.
+- NA carries I_REF too, from the N end of the 1 kΩ to QB2's collector, and Magic extracts no
+  resistance in the wires to an npn13G2, so no extracted figure contains its drop. With Magic's
+  sheet and via values it comes to about 26 Ω by hand, most of it in stacks of two vias at the
+  1 kΩ's N end and at QB2's base and collector bars, or about 25 mV at the top code.
 - The startup bench's fast ramp converged in 12 extractions with trtol=1 (see Start-up). Other
   extractions of the same layout may still differ, and no check covers every extraction.

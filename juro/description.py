@@ -13,7 +13,7 @@ RING_KEYS = {"net", "width", "clearance"}
 INSTANCE_KEYS = {"name", "primitive", "cell", "params", "at", "orientation", "pins"}
 ROUTE_KEYS = {"from", "to", "layer", "width", "waypoints"}
 TRUNK_KEYS = {"net", "layer", "drop", "y", "width", "pins"}
-PIN_KEYS = {"port", "from", "layer", "side", "width"}
+PIN_KEYS = {"port", "from", "layer", "side", "width", "waypoints"}
 SIDES = ("left", "right", "bottom", "top")
 REACH_UM = 10000.0  # no cell of ours nears 10 mm; the 32-bit database at 1 nm ends near 2.1 m
 
@@ -70,10 +70,11 @@ class Trunk:
 class EdgePin:
     port: str
     start: str
-    layer: str
+    layers: list[str]  # one metal for each leg, the last one running straight to the side
     side: str
     width: float
     key: str
+    waypoints: list[tuple[float, float]] = field(default_factory=list)
 
 
 @dataclass
@@ -195,21 +196,31 @@ def _route(table: dict, key: str, fail) -> Route:
     if ends[0] == ends[1]:
         raise fail(key, f"runs from {ends[0]} to itself")
     width = _number(table, "width", f"{key}.width", fail, None)
+    points = _waypoints(table, key, fail)
+    layers = _layers(table, len(points) + 1, width, key, fail)
+    return Route(ends[0], ends[1], layers, width, points, key)
+
+
+def _waypoints(table: dict, key: str, fail) -> list[tuple[float, float]]:
     points = table.get("waypoints", [])
     if not isinstance(points, list) or not all(_point(point) for point in points):
         raise fail(f"{key}.waypoints", "must be a list of [x, y] in um")
     for point in points:
         _reach(point, f"{key}.waypoints", fail)
+    return [(float(x), float(y)) for x, y in points]
+
+
+def _layers(table: dict, legs: int, width: float, key: str, fail) -> list[str]:
     layers = table.get("layer")
     if isinstance(layers, str):
-        layers = [layers] * (len(points) + 1)
+        layers = [layers] * legs
     if not isinstance(layers, list) or not layers:
         raise fail(f"{key}.layer", "missing" if layers is None else "must be a metal, or a list of one metal for each leg")
-    if len(layers) != len(points) + 1:
-        raise fail(f"{key}.layer", f"{len(layers)} metals for {len(points) + 1} legs")
+    if len(layers) != legs:
+        raise fail(f"{key}.layer", f"{len(layers)} metals for {legs} legs")
     for layer in layers:
         _metal(layer, width, f"{key}.layer", fail)
-    return Route(ends[0], ends[1], layers, width, [(float(x), float(y)) for x, y in points], key)
+    return layers
 
 
 def _metal(layer, width: float, key: str, fail) -> str:
@@ -263,11 +274,12 @@ def _edge_pin(table: dict, key: str, ports: list[str], fail) -> EdgePin:
     if start.count(".") != 1:
         raise fail(f"{key}.from", f"'{start}' is not INSTANCE.PIN")
     width = _number(table, "width", f"{key}.width", fail, None)
-    layer = _metal(_text(table, "layer", f"{key}.layer", fail), width, f"{key}.layer", fail)
+    points = _waypoints(table, key, fail)
+    layers = _layers(table, len(points) + 1, width, key, fail)
     side = _text(table, "side", f"{key}.side", fail)
     if side not in SIDES:
         raise fail(f"{key}.side", f"'{side}' is not one of {', '.join(SIDES)}")
-    return EdgePin(port, start, layer, side, width, key)
+    return EdgePin(port, start, layers, side, width, key, points)
 
 
 def _once(values: list, key: str, reason: str, fail) -> None:

@@ -139,21 +139,28 @@ def draw_trunk(wiring: Wiring, trunk, ends: list[tuple[Pin, float | None]]) -> N
 
 
 def draw_edge_pin(wiring: Wiring, pin_entry, start: Pin, outline: db.DBox) -> Pin:
-    """A straight wire from an instance's pin out to one side of the cell, where the port's label sits."""
-    centre = start.box.center()
+    """A wire from an instance's pin out to one side of the cell, where the port's label sits.
+
+    It runs through the waypoints, if any, like a route, and straight to the side from the last one.
+    """
+    points = [start.box.center()] + [db.DPoint(x, y) for x, y in pin_entry.waypoints]
+    last = points[-1]
     half = pin_entry.width / 2
     if pin_entry.side in ("left", "right"):
         x = outline.left if pin_entry.side == "left" else outline.right
-        end = db.DPoint(x, centre.y)
-        tip = db.DBox(x - half, centre.y - half, x + half, centre.y + half)
+        points.append(db.DPoint(x, last.y))
+        tip = db.DBox(x - half, last.y - half, x + half, last.y + half)
     else:
         y = outline.bottom if pin_entry.side == "bottom" else outline.top
-        end = db.DPoint(centre.x, y)
-        tip = db.DBox(centre.x - half, y - half, centre.x + half, y + half)
-    wiring.wire(pin_entry.layer, centre, end, pin_entry.width, pin_entry.port, pin_entry.key)
-    wiring.via_stack(start.layer, pin_entry.layer, centre, max(pin_entry.width, PAD_MIN), pin_entry.port, pin_entry.key,
-                     start.box)
-    return Pin(pin_entry.port, pin_entry.layer, _snapped(tip), edge=True)
+        points.append(db.DPoint(last.x, y))
+        tip = db.DBox(last.x - half, y - half, last.x + half, y + half)
+    layers, size, key = pin_entry.layers, max(pin_entry.width, PAD_MIN), pin_entry.key
+    for index, (a, b) in enumerate(zip(points, points[1:])):
+        wiring.wire(layers[index], a, b, pin_entry.width, pin_entry.port, key, (index > 0, index < len(points) - 2))
+        if index > 0 and layers[index] != layers[index - 1]:
+            wiring.via_stack(layers[index - 1], layers[index], a, size, pin_entry.port, key)
+    wiring.via_stack(start.layer, layers[0], points[0], size, pin_entry.port, key, start.box)
+    return Pin(pin_entry.port, layers[-1], _snapped(tip), edge=True)
 
 
 # SHORTS AND SPACING

@@ -107,3 +107,20 @@ def test_placed_cell_port_is_reached_at_its_nearest_piece(toward, side):
     assert net == "GND"
     assert pin.box.center().x == pytest.approx(ring_x)
     assert pin.box.center().y == pytest.approx(5)
+
+
+def test_edge_pin_leaves_from_its_last_waypoint_on_its_last_metal():
+    import klayout.db as db
+
+    from juro import description as desc
+    from juro.compiler import compile_description
+
+    cell = compile_description(desc.read(CASES / "pin_through_waypoint.toml"))
+    origin = next(placement for placement in cell.placements if placement.name == "left").trans.disp
+    waypoint = origin + db.DVector(-2.0, -2.5)  # the compiled cell starts at the origin
+    pin = next(pin for pin in cell.pins if pin.net == "B" and pin.edge)
+    assert pin.layer == "Metal2"
+    assert pin.box.center().x == pytest.approx(cell.boundary.left)
+    assert pin.box.center().y == pytest.approx(waypoint.y)
+    vias = [shape.box for shape in cell.shapes if shape.layer == "Via2"]
+    assert any(box.contains(waypoint) for box in vias), "Metal3 changes to Metal2 at the waypoint"

@@ -113,3 +113,25 @@ def test_tall_pmos_units_get_a_tie_below_as_well(w, ties):
         return min(max(box.bottom - y, y - box.top, 0.0) for box in taps)
 
     assert max(reach(step * w / 100) for step in range(101)) < 20.0
+
+
+def test_wider_straps_keep_their_spacing_and_their_distance_from_the_row():
+    def straps(cell):
+        return {pin.net: pin.box for pin in cell.pins if pin.layer == "Metal3"}
+
+    default = mirror_array(unit="sg13_hv_pmos", pattern="ABBA", ratio="1:1", w=4.0, l=0.5)
+    wide = mirror_array(unit="sg13_hv_pmos", pattern="ABBA", ratio="1:1", w=4.0, l=0.5, strap=0.8)
+    for cell, width in ((default, 0.4), (wide, 0.8)):
+        boxes = [straps(cell)[net] for net in ("S", "DA", "DB")]
+        assert [box.height() for box in boxes] == pytest.approx([width] * 3)
+        assert [upper.bottom - lower.top for upper, lower in zip(boxes, boxes[1:])] == pytest.approx([0.4, 0.4])
+    assert straps(wide)["S"].top == pytest.approx(straps(default)["S"].top)
+    assert [device.nets for device in wide.devices] == [device.nets for device in default.devices]
+    assert wide.name != default.name
+
+
+@pytest.mark.parametrize("strap", [0.3, 0.801, True])
+def test_strap_narrower_than_the_default_or_off_grid_fails(strap):
+    with pytest.raises(ParameterError) as error:
+        mirror_array(unit="sg13_hv_pmos", pattern="ABBA", ratio="1:1", w=4.0, l=0.5, strap=strap)
+    assert error.value.key == "strap"

@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from juro.cell import Cell, Device, ParameterError, Pin, check_count
+from juro.cell import Cell, Device, ParameterError, Pin, check_count, check_size
 from juro.kit import CONT_SIZE, GRID, METAL_AREA, VIA_SIZE, pcell_drawn, pcell_geometry, snap
 from juro.primitives.guard_ring import _contact_row
 from juro.primitives.npn_array import EMITTER_LENGTH, EMITTER_WIDTH
@@ -19,7 +19,7 @@ MOS = {
 M1_AREA_MIN = METAL_AREA["Metal1"] + GRID  # M1.d, with room for the grid
 TAP_REACH = 18.0  # the tallest unit that one tie above the gate rail keeps within LU.a
 STRAP_WIDTH = 0.4
-STRAP_PITCH = 0.8
+STRAP_SPACE = 0.4
 STUB_WIDTH = 0.29
 HALF_VIA = VIA_SIZE / 2
 
@@ -31,19 +31,21 @@ def mirror_array(
     w: float | None = None,
     l: float | None = None,
     pitch: float | None = None,
+    strap: float = STRAP_WIDTH,
 ) -> Cell:
     """One row of mirror units in a common-centroid pattern, with a shorted dummy at each end."""
     if unit not in UNITS:
         raise ParameterError("unit", f"'{unit}' is not one of {', '.join(UNITS)}")
+    check_size("strap", strap, STRAP_WIDTH)
     rows = parse_pattern(pattern, ratio)
     if len(rows) > 1:
         raise ParameterError("pattern", "the mirror array places one row; give the pattern without spaces")
     if unit == "npn13G2":
         if w is not None or l is not None:
             raise ParameterError("w", "an npn13G2 unit has one fixed 0.07 x 0.9 um2 emitter")
-        return _npn_row(rows[0], ratio, pitch)
+        return _npn_row(rows[0], ratio, pitch, strap)
     w, l = _mos_size(unit, w, l)
-    return _mos_row(unit, rows[0], ratio, w, l, pitch)
+    return _mos_row(unit, rows[0], ratio, w, l, pitch, strap=strap)
 
 
 def mos_array(
@@ -78,12 +80,16 @@ def _slots(row: str, pitch: float) -> list[tuple[float, str]]:
     return [(index * pitch, letter) for index, letter in enumerate(" " + row + " ")]
 
 
-def _straps(cell: Cell, stubs: dict, prefix: str, first_y: float, step: float) -> None:
-    """Horizontal Metal3 straps, one per letter, fed from Metal2 stubs through Via2."""
+def _straps(cell: Cell, stubs: dict, prefix: str, edge: float, direction: int, width: float) -> None:
+    """Horizontal Metal3 straps, one per letter, fed from Metal2 stubs through Via2.
+
+    The first strap starts at edge and the others follow away from the row in direction (+1 or -1).
+    """
+    step = direction * (width + STRAP_SPACE)
     for index, letter in enumerate(sorted(stubs)):
-        y = first_y + index * step
+        y = edge + direction * width / 2 + index * step
         xs = [x for x, _ in stubs[letter]]
-        strap = db.DBox(min(xs) - STRAP_WIDTH, y - STRAP_WIDTH / 2, max(xs) + STRAP_WIDTH, y + STRAP_WIDTH / 2)
+        strap = db.DBox(min(xs) - STRAP_WIDTH, y - width / 2, max(xs) + STRAP_WIDTH, y + width / 2)
         net = prefix + letter
         cell.add("Metal3", strap, net)
         cell.pins.append(Pin(net, "Metal3", strap))
@@ -92,7 +98,11 @@ def _straps(cell: Cell, stubs: dict, prefix: str, first_y: float, step: float) -
 
 
 def _stub(cell: Cell, x: float, start: float, end: float, net: str) -> None:
-    """Via1 at start, a Metal2 run to end, Via2 at end."""
+    """Via1 at start, a Metal2 run to end, Via2 at end.
+
+    A wide strap still gets a single Via2 at its middle, where it coincides with the via of any
+    route that lands on the strap's centre.
+    """
     low, high = sorted((start, end))
     half = STUB_WIDTH / 2
     cell.add("Metal2", db.DBox(x - half, low - HALF_VIA - 0.05, x + half, high + HALF_VIA + 0.05), net)
@@ -112,14 +122,14 @@ class _Stubs(dict):
         return []
 
 
-def _npn_row(row: str, ratio: str, pitch: float | None) -> Cell:
+def _npn_row(row: str, ratio: str, pitch: float | None, strap: float = STRAP_WIDTH) -> Cell:
     pcell = {"Nx": 1}
     geometry = pcell_geometry("npn13G2", pcell)
     width = geometry.bbox.width()
     pitch = _pitch(pitch, width)
     letters = sorted(set(row))
     ports = [f"C{letter}" for letter in letters] + ["B", "E", "SUB"]
-    cell = Cell(f"juro_mirror_npn_{row}_p{round(pitch * 1000)}", ports)
+    cell = Cell(f"juro_mirror_npn_{row}_p{round(pitch * 1000)}{_strap_suffix(strap)}", ports)
     cell.values["ratio"] = ratio
 
     _, c_box = geometry.pins["C"]
@@ -148,14 +158,15 @@ def _npn_row(row: str, ratio: str, pitch: float | None) -> Cell:
     cell.add("Metal1", base, "B")
     cell.pins += [Pin("E", "Metal2", emitter), Pin("B", "Metal1", base)]
 
-    _straps(cell, stubs, "C", c_box.top + 0.75, STRAP_PITCH)
+    _straps(cell, stubs, "C", c_box.top + 0.55, 1, strap)
     cell.boundary = geometry.bbox.dup()
     cell.boundary.right += slots[-1][0]
     return cell
 
 
 def _mos_row(
-    unit: str, row: str, ratio: str, w: float, l: float, pitch: float | None, dummies: bool = True
+    unit: str, row: str, ratio: str, w: float, l: float, pitch: float | None, dummies: bool = True,
+    strap: float = STRAP_WIDTH,
 ) -> Cell:
     pcell = {"w": f"{w}u", "l": f"{l}u", "ng": 1}
     geometry = pcell_geometry(MOS[unit]["pcell"], pcell)
@@ -174,7 +185,7 @@ def _mos_row(
     drains = {letter: f"D{letter}" if dummies else "D" for letter in letters}
     ports = list(drains.values()) + ["G", "S"] + (["NW", "SUB"] if pmos else ["SUB"])
     kind = MOS[unit]["kind"]
-    size = f"w{round(w * 1000)}_l{round(l * 1000)}_p{round(pitch * 1000)}"
+    size = f"w{round(w * 1000)}_l{round(l * 1000)}_p{round(pitch * 1000)}{_strap_suffix(strap)}"
     if dummies:
         cell = Cell(f"juro_mirror_{kind}_{row}_{size}", ports)
         cell.values["ratio"] = ratio
@@ -220,9 +231,9 @@ def _mos_row(
 
     # SOURCE AND DRAIN STRAPS below the row, the source strap nearest
     source_stubs = _Stubs({"": stubs.pop("S")})
-    _straps(cell, source_stubs, "S", pad_bottom - 0.7, -STRAP_PITCH)
+    _straps(cell, source_stubs, "S", pad_bottom - 0.5, -1, strap)
     drain_stubs = _Stubs({key[1:]: value for key, value in stubs.items()})
-    _straps(cell, drain_stubs, "D", pad_bottom - 0.7 - STRAP_PITCH, -STRAP_PITCH)
+    _straps(cell, drain_stubs, "D", pad_bottom - 0.5 - strap - STRAP_SPACE, -1, strap)
 
     outline = geometry.bbox.dup()
     outline.right += slots[-1][0]
@@ -262,6 +273,10 @@ def _well_tap(cell: Cell, outline: db.DBox, bottom: float, right: float, below: 
         cell.add("ThickGateOx", well)
     cell.add("NWell", well, "NW")
     return well
+
+
+def _strap_suffix(strap: float) -> str:
+    return "" if abs(strap - STRAP_WIDTH) < 1e-9 else f"_s{round(strap * 1000)}"
 
 
 def _pitch(pitch, least: float) -> float:

@@ -66,7 +66,9 @@ TopMetal1).
 A net with many pins is easier to draw as a trunk: one horizontal wire at `y` on `layer`, and a
 vertical drop on `drop` from each pin, with via stacks at both ends of every drop. A pin may name
 the x of its drop after `@`. A `[[pin]]` entry brings a port out to one side of the cell in a
-straight wire from an instance's pin, and the port's label sits at the cell's edge.
+straight wire from an instance's pin, and the port's label sits at the cell's edge. Like a route,
+it may pass through `waypoints` with one metal for each leg, and it then runs straight to the side
+from the last one.
 
 An instance may also be a cell of its own (`cell = "juro_bias_ref"` in place of `primitive`),
 built from the description beside this one. Its ports are reached where its `[[pin]]` entries
@@ -121,7 +123,7 @@ file, the key and the reason, and deletes any earlier views of that cell, for:
 | primitive | parameters | pins |
 |---|---|---|
 | `npn_array` | `emitters` (1 to 10), `devices` (1 to 16), `pitch` | C and B on Metal1, E on Metal2 |
-| `mirror_array` | `unit` (npn13G2, sg13_lv_nmos, sg13_lv_pmos, sg13_hv_pmos), `pattern`, `ratio`, `w`, `l`, `pitch` | CA, CB ... or DA, DB ... on Metal3, B or G on Metal1, E on Metal2 or S on Metal3, NW on Metal1 |
+| `mirror_array` | `unit` (npn13G2, sg13_lv_nmos, sg13_lv_pmos, sg13_hv_pmos), `pattern`, `ratio`, `w`, `l`, `pitch`, `strap` | CA, CB ... or DA, DB ... on Metal3, B or G on Metal1, E on Metal2 or S on Metal3, NW on Metal1 |
 | `rppd_array` | `w`, `l`, `series`, `parallel`, `taps`, `spacing` | P, N and T1 ... on Metal1, dummies DL and DR on Metal1 |
 | `cmim_array` | `w`, `l`, `rows`, `columns` | PLUS on TopMetal1, MINUS on Metal5 |
 | `mos_array` | `unit` (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), `w`, `l`, `devices`, `pitch` | D and S on Metal3, G on Metal1, NW on Metal1 |
@@ -132,8 +134,10 @@ substrate and must sit on the ring's net. The PMOS units (sg13_lv_pmos and sg13_
 n-well with an n+ tie above their gate rail, which is the pin NW; only the hv units are covered by
 ThickGateOx. A mirror pattern is a row of letters with a common centroid (ABBA, BBABB, ABCCBA), and
 the ratio must match its letter counts. Each pattern gets a shorted dummy unit at both ends. The
-mirror array places one row, so two-row patterns such as ABAB BABA are refused for now. The diode
-connection of a mirror is left to the cell that uses it. rppd dummies are routed to the ring with
+mirror's Metal3 straps are 0.4 µm wide with 0.4 µm between them, and `strap` widens them for a row
+that carries a large current. The spacing stays 0.4 µm, and the straps then reach further from the
+row. The mirror array places one row, so two-row patterns such as ABAB BABA are refused for now.
+The diode connection of a mirror is left to the cell that uses it. rppd dummies are routed to the ring with
 `to = "ring"`.
 
 The compiler states a value for each array: the emitter count, the mirror ratio, the resistance
