@@ -11,7 +11,7 @@ from conftest import CASES, ROOT
 
 # resistors of juro_bias as its description draws them, at the typical corner
 R_PTAT = 4 * segment_ohm(2.0, 4.935)
-R_CTAT = 4 * segment_ohm(1.0, 35.0)
+R_CTAT = 4 * segment_ohm(1.0, 38.5)
 R_1K = segment_ohm(4.0, 15.135)
 
 # trim DAC legs: the base leg and one leg for each fine bit. The range bit TRIM[6] sets the voltage
