@@ -112,13 +112,16 @@ Every generator draws the kit's SG13_dev PCells and adds its own straps:
 - npn units abut in a row. Bases join on Metal1, emitters on Metal2, and each collector rises on a
   Metal2 stub to its letter's Metal3 strap above the row.
 - MOS units have their gates contacted above the row and joined on Metal1. Sources and drains
-  drop on Metal2 stubs to Metal3 straps below the row. A PMOS row gets one NWell and one thick
-  oxide layer over all its units, and an n+ well tap strip above the gate rail. Units taller
+  drop on Metal2 stubs to Metal3 straps below the row, 0.4 µm wide unless the description asks for
+  wider ones (``strap``) for a row that carries a large current. A PMOS row gets one NWell over
+  all its units (and thick oxide for the hv units), and an n+ well tap strip above the gate rail.
+  Units taller
   than 18 µm get a second strip under their pads, joined to the first by a Metal1 column past
   the row's end, so that every point of their P+ Activ lies within the 20 µm of the kit's
   latch-up rule LU.a.
 - rppd segments stand side by side and are joined end to end on Metal1. The dummy segment on each
-  side is covered by a Metal1 plate and routed to the ring.
+  side is covered by a Metal1 plate and routed to the ring. Segments stand at least 0.82 µm apart,
+  because each salicide block reaches 0.2 µm past its body and Sal.b wants 0.42 µm between blocks.
 - cap_cmim units sit 1.2 µm apart, so that their Metal5 bottom plates touch. One TopMetal1 plate
   covers every top plate, and a Metal5 tab below the array carries the MINUS pin.
 
