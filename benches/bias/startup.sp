@@ -10,13 +10,16 @@ JURO bias startup: collector current 5 us after VCC ramps from 0, for juro_bias 
 .param vdd=3.3
 
 .param ramp=10n
-* each ramp in 20 collinear pieces, so that the solver's steps stay short up to the ramp's end
-vcc vcc 0 dc {vdd} pwl({0*ramp/20} {0*vdd/20} {1*ramp/20} {1*vdd/20} {2*ramp/20} {2*vdd/20} {3*ramp/20} {3*vdd/20} {4*ramp/20} {4*vdd/20} {5*ramp/20} {5*vdd/20} {6*ramp/20} {6*vdd/20} {7*ramp/20} {7*vdd/20} {8*ramp/20} {8*vdd/20} {9*ramp/20} {9*vdd/20} {10*ramp/20} {10*vdd/20} {11*ramp/20} {11*vdd/20} {12*ramp/20} {12*vdd/20} {13*ramp/20} {13*vdd/20} {14*ramp/20} {14*vdd/20} {15*ramp/20} {15*vdd/20} {16*ramp/20} {16*vdd/20} {17*ramp/20} {17*vdd/20} {18*ramp/20} {18*vdd/20} {19*ramp/20} {19*vdd/20} {20*ramp/20} {20*vdd/20})
+* Both supplies rise as a raised cosine from 0 to vdd in ramp, and sit at vdd while ramping = 0, so
+* that the operating point sees the full supplies. The ramp has no corners: breakpoints of a PWL
+* ramp, at its end or between its pieces, were where the solver stopped in two extractions.
+.param ramping=0
+bvcc vcc 0 v = {vdd} * ({ramping} > 0.5 && time < {ramp} ? (1 - cos(pi * time / {ramp})) / 2 : 1)
 vdd12 vdd12 0 1.2
 xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 
 * CORE PAIR, fed from its own supply
-vcore vcore 0 dc {vdd} pwl({0*ramp/20} {0*vdd/20} {1*ramp/20} {1*vdd/20} {2*ramp/20} {2*vdd/20} {3*ramp/20} {3*vdd/20} {4*ramp/20} {4*vdd/20} {5*ramp/20} {5*vdd/20} {6*ramp/20} {6*vdd/20} {7*ramp/20} {7*vdd/20} {8*ramp/20} {8*vdd/20} {9*ramp/20} {9*vdd/20} {10*ramp/20} {10*vdd/20} {11*ramp/20} {11*vdd/20} {12*ramp/20} {12*vdd/20} {13*ramp/20} {13*vdd/20} {14*ramp/20} {14*vdd/20} {15*ramp/20} {15*vdd/20} {16*ramp/20} {16*vdd/20} {17*ramp/20} {17*vdd/20} {18*ramp/20} {18*vdd/20} {19*ramp/20} {19*vdd/20} {20*ramp/20} {20*vdd/20})
+bvcore vcore 0 v = {vdd} * ({ramping} > 0.5 && time < {ramp} ? (1 - cos(pi * time / {ramp})) / 2 : 1)
 .include core_pair.inc
 
 * Gear integration, the KLU solver, a relative tolerance of 1e-4, 1 fF from every node to ground
@@ -27,8 +30,7 @@ vcore vcore 0 dc {vdd} pwl({0*ramp/20} {0*vdd/20} {1*ramp/20} {1*vdd/20} {2*ramp
 * at 0 V, not with uic, whose all-zero start stalled the fast ramp at some corners of the extracted
 * cell. A truncation-error tolerance of 1 (trtol, 7 by default) keeps the steps of the fast ramp
 * short: with 7, six of eleven extractions took a 0.29 ns step to 9.32 ns at slow, 3.63 V, from
-* which no step, however short, converged. With one piece for the ramp, one extraction still
-* stopped at its end (hbt_fast_res_slow, 3.63 V) with trtol=1.
+* which no step, however short, converged.
 .option method=gear cshunt=1e-15 reltol=1e-4 trtol=1
 
 .control
@@ -37,6 +39,8 @@ op
 let ic = i(vic)
 set ic_op = "$&ic"
 
+alterparam ramping=1
+reset
 option klu
 tran 1n 5.01u 0 1n
 meas tran ic_fast find i(vic) at=5.01u
