@@ -42,13 +42,13 @@ def run(table=TABLE, code="50", peak="17.4") -> str:
 
 # ERROR AND DRIFT
 def test_recorded_run_matches_hand_calculation():
-    # typ, 3.3 V, trimmed to code 63: 16.9432 mA at 27 degC, 17.1367 mA at 125 degC, target 17 mA
+    # typ, 3.3 V, trimmed to code 64: 17.1278 mA at 27 degC, 17.3534 mA at 125 degC, target 17 mA
     currents = read_currents(RECORDED)
     value, where = error_pct(currents, read_single(RECORDED, TARGET, "target_ma"))
     assert where == 125
-    assert value == pytest.approx(100 * (17.1367 / 17 - 1), rel=1e-9)
+    assert value == pytest.approx(100 * (17.3534 / 17 - 1), rel=1e-9)
     drift, _ = drift_pct(currents)
-    assert drift == pytest.approx(100 * (17.1367 / 16.9432 - 1), rel=1e-9)
+    assert drift == pytest.approx(100 * (17.3534 / 17.1278 - 1), rel=1e-9)
 
 
 def test_trim_search_agrees_with_the_trim_bench():
@@ -239,9 +239,9 @@ def test_search_current_agrees_with_the_trim_bench(tmp_path, capsys, code):
 
 
 def test_recorded_range_margin_matches_hand_calculation():
-    # typ, 3.3 V: 8.85244 and 9.03865 mA at codes 0 and 1, 32.0465 and 32.2101 mA at 126 and 127;
-    # the bottom end is the nearer, (17 - 8.85244) / (9.03865 - 8.85244) = 43.75 steps
+    # typ, 3.3 V: 8.77203 and 8.95658 mA at codes 0 and 1, 31.8797 and 32.044 mA at 126 and 127;
+    # the bottom end is the nearer, (17 - 8.77203) / (8.95658 - 8.77203) = 44.58 steps
     table, _ = read_table(RECORDED)
     value, end = range_margin_steps(table, read_single(RECORDED, TARGET, "target_ma"))
-    assert value == pytest.approx((17 - 8.85244) / (9.03865 - 8.85244), rel=1e-6)
-    assert (32.2101 - 17) / (32.2101 - 32.0465) > value
+    assert value == pytest.approx((17 - 8.77203) / (8.95658 - 8.77203), rel=1e-6)
+    assert (32.044 - 17) / (32.044 - 31.8797) > value

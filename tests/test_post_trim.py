@@ -227,14 +227,14 @@ def test_first_step_of_the_recorded_run_matches_hand_calculation():
     # typ, 3.3 V. Code 0 leaves the base leg (4 parallel rppd of 0.5 x 42.86 um) in the lower range;
     # code 1 adds the LSB leg (8 series rppd of 0.5 x 37.5 um), so the DAC's conductance rises by
     # g / G0. The degenerated output devices pass that on to I_DAC by 1 / (1 + VT / V_DAC), with
-    # 0.194 V across the legs at code 0 (schematic run of the same commit), and the loop turns
+    # 0.191 V across the legs at code 0 (schematic run of the same commit), and the loop turns
     # I_REF into I_C with its exponent, 0.66 near 9 mA at typ (span run).
     from juro.primitives.rppd_array import segment_ohm
     from conftest import CASES
 
     base = 4 / segment_ohm(0.5, 42.86)
     lsb = 1 / (8 * segment_ohm(0.5, 37.5))
-    passed_on = 1 / (1 + 0.02585 / 0.194)
+    passed_on = 1 / (1 + 0.02585 / 0.191)
     hand = 100 * ((1 + lsb / base) ** (passed_on * 0.66) - 1)
     currents, _ = read_table((CASES / "trim_run.txt").read_text())
     found = 100 * (currents[1] / currents[0] - 1)
@@ -244,19 +244,20 @@ def test_first_step_of_the_recorded_run_matches_hand_calculation():
 def test_search_trials_match_a_successive_approximation_run(tmp_path):
     # Second simulation: a deck that runs the search itself, one operating point per trial on the
     # schematic at typ and 3.3 V, must try the codes that search_trials gives for its final code, at
-    # the currents of the recorded trim bench of the same commit.
+    # the currents that the trim bench's sweep gives on the same netlist.
     from juro.cli import build
     from juro.spice import run
     from conftest import CASES, ROOT
 
     build(ROOT / "placements" / "juro_bias.toml", ROOT / "build")
-    printed = run(CASES / "sar_search.sp", tmp_path)
+    printed = run(CASES / "sar_search.sp", tmp_path / "sar")
     trials = {int(code): float(value) for code, value in re.findall(r"^trial_ma__code_(\d+) = (\S+)$", printed, re.M)}
     final = int(re.search(r"^sar_code = (\d+)$", printed, re.M).group(1))
-    currents, _ = read_table((CASES / "trim_run.txt").read_text())
+    bench = run(ROOT / "benches" / "bias" / "trim.sp", tmp_path / "trim")
+    currents, _ = read_table(bench)
 
     assert list(trials) == search_trials(final)
-    assert final == read_code((CASES / "trim_run.txt").read_text())
+    assert currents[final] <= 17 < currents[final + 1]
     for code, value in trials.items():
         assert value == pytest.approx(currents[code], rel=1e-3)
     assert max(trials.values()) == pytest.approx(search_max(currents, final)[0], rel=1e-3)
