@@ -109,8 +109,8 @@ Findings of the review of the raised core current
      - slow, 2.97 V, 27 °C: the mirror into node A has no room once I_REF nears 0.9 mA
      - high
      - a wide, short mirror into node A, and a target within what the path delivers
-     - row trim_ceiling (trim bench at slow, 2.97 V); the mirror's saturation margin is a study
-       run in the bias cell note (Reference path)
+     - row trim_ceiling (trim bench at slow, 2.97 V); the mirror's saturation margin is the
+       ceiling bench on the schematic, unmet at 125 °C and listed in signoff/pending
    * - 12
      - The hold breaks at the slow corner when the mirror nears triode
      - slow, 2.97 V, trimmed to 20 mA: +6.7 % at −40 °C and −5.3 % at 125 °C
@@ -173,7 +173,8 @@ plan on the schematic.
      - high
      - the mirror into node A doubled to two rows, the VBB regulator's source raised so that it
        does not sag at the top code
-     - row trim_ceiling; the bias cell note (Reference path) states the limit at 125 °C
+     - row trim_ceiling; the ceiling bench and the pending row todo:bias:mirror_saturation for
+       the limit at 125 °C
    * - 18
      - The wider span breaks the hold budget with six bits
      - a span of 6 to 9 over 63 steps gives steps of 1.55 to 2.1 % in I_C

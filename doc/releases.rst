@@ -37,5 +37,9 @@ What stands open
 - The stretch row mirror_matching is unmet. It gates nothing, but it stays in signoff/pending with
   a reason that starts with "tool:", because signoff only notes a stretch row. The bias cell note
   (Faults and special cases) says why the mirror's systematic error stays.
+- The mirror into node A leaves saturation at 125 °C at the code that a die three sigma weak
+  needs at slow, 2.97 V. The requirement stands in signoff/pending (todo:bias:mirror_saturation)
+  with its figure from the ceiling bench, and the bias cell note (Reference path and its ceiling)
+  gives the analysis and the three changes that were tried.
 - signoff/pending still holds the rows of releases 2 and 3 and later (unit core, its views and
   faults, driver4, quad_core, test_tile), so release 1 is not cut and no tag exists.

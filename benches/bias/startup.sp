@@ -22,16 +22,21 @@ xdut vcc 0 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbb base juro_bias
 bvcore vcore 0 v = {vdd} * ({ramping} > 0.5 && time < {ramp} ? (1 - cos(pi * time / {ramp})) / 2 : 1)
 .include core_pair.inc
 
-* Gear integration, the KLU solver, a relative tolerance of 1e-4, 1 fF from every node to ground
+* Gear integration, the KLU solver, a relative tolerance of 1e-4, 10 fF from every node to ground
 * and a 1 ns step limit on the fast ramp (10 ns on the slow one): without them the transient
 * stalled at some corners while the loop snaps on, with a time step too small in the HBT model.
+* With 1 fF, one extraction in about seven stopped near 9.4 ns at hbt_slow_res_fast, 3.63 V, on a
+* DAC device still near cut-off. The added capacitance slows the start a little, and the row still
+* reads the current 5 us after the ramp. 1 TOhm from every node to ground, as in the other benches,
+* is there for the operating point at the trimmed code: without it, one extraction at typ, 2.97 V
+* fell back to a transient operating point that had not ended after 30 minutes.
 * KLU is chosen in the control block, just before each transient, because on the extracted cell it
 * failed the trim search's sweep. Each transient starts from its operating point with both supplies
 * at 0 V, not with uic, whose all-zero start stalled the fast ramp at some corners of the extracted
 * cell. A truncation-error tolerance of 1 (trtol, 7 by default) keeps the steps of the fast ramp
 * short: with 7, six of eleven extractions took a 0.29 ns step to 9.32 ns at slow, 3.63 V, from
 * which no step, however short, converged.
-.option method=gear cshunt=1e-15 reltol=1e-4 trtol=1
+.option method=gear cshunt=1e-14 rshunt=1e12 reltol=1e-4 trtol=1
 
 .control
 * each analysis opens a plot of its own, so each result is kept in a variable at once

@@ -154,7 +154,7 @@ reason).
 | configuration | cells | benches |
 |---|---|---|
 | `signoff/primitives.toml` | juro_npn_x4, juro_npn_x10, juro_mirror_npn_1x4, juro_mirror_hvp_1x1x1, juro_rppd_200, juro_rppd_300, juro_rppd_1k, juro_rppd_ladder, juro_cmim_100f, juro_cmim_200f, and the bias cell's laid-out sub-cells juro_bias_ref, juro_bias_dac and juro_bias_loop (DRC, LVS and extraction with wire resistance) | `benches/values.sp` |
-| `signoff/bias.toml` | juro_bias, assembled from the three sub-cells (DRC, LVS and extraction with wire resistance; signoff runs the benches on the extracted netlist) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, `trim.sp`, the command bench `python3 -m juro.post.mirror`, and the study benches `span.sp` and `vbb.sp`, which are run on the schematic (`--schematic`) |
+| `signoff/bias.toml` | juro_bias, assembled from the three sub-cells (DRC, LVS and extraction with wire resistance; signoff runs the benches on the extracted netlist) | `benches/bias/dc.sp`, `hold.sp`, `startup.sp`, `trim.sp`, the command bench `python3 -m juro.post.mirror`, and the study benches `span.sp`, `vbb.sp` and `ceiling.sp`, which are run on the schematic (`--schematic`) |
 
 The bias benches drive the stacked core pair (Q1 and Q2 with RBB, Q2's collector on the supply
 through the bench's bias tee), so Q2's base current reaches VBB in every run. Every bench of the
