@@ -21,7 +21,8 @@ Every bench of the bias configuration drives the stacked core pair as the unit c
 Q2 are kit npn13G2 devices with ten emitters, Q2's base is fed from VBB through RBB = 200 Ω, and
 its collector from the supply under test through the bench's bias tee.
 
-We take the figures below from these runs, on the commit that last changed this note:
+We take the figures below from these runs, on commit 4cdd7cd, whose circuit and benches this note
+describes:
 
 - *the sign-off run*, ``signoff run signoff/bias.toml``, on the extracted cell. It runs the dc,
   hold, startup and trim benches at five corners and three supplies, the hold bench in 30
@@ -261,11 +262,17 @@ trim_monotonic   1               1 in all 30 samples
 stress_vcb       at most 3.8 V   1.473 V (Q2, slow, 3.63 V)
 stress_vce       at most 1.4 V   1.336 V (Q1, hbt_slow_res_fast, 3.63 V)
 stress_lv        at most 1.32 V  1.200 V (the switches' gates on VDD12)
-startup          at most 2 %     {{SU}}
+startup          at most 2 %     0.0009 % (hbt_fast_res_slow, 3.63 V)
 ===============  ==============  =======================================
 
 The startup bench ramps VCC and the core's supply from 0 V as raised cosines over 10 ns and over
-10 µs, and reads Q1's current 5 µs after each ramp. {{STARTUP_TEXT}}
+10 µs, and reads Q1's current 5 µs after each ramp. The transients run with Gear integration, the
+KLU solver, a relative tolerance of 1e-4, a truncation-error tolerance of 1, 10 fF and 1 TΩ from
+every node to ground, and a 1 ns step limit on the fast ramp. Each of these answers a stop that
+an extraction showed, and the bench's comments name them. Magic names and orders the extracted
+nets differently from run to run, so no run proves that every extraction converges. With these
+settings, three further extractions ran all ten corners and supplies without a stop, and so did
+the extraction that had stopped at hbt_slow_res_fast, 3.63 V with 1 fF.
 
 Layout
 ------
