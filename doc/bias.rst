@@ -71,7 +71,7 @@ CTAT branch         one unit of I_PTAT into two diodes, hv NMOS follower into   
 VBB regulator       14 units of I_PTAT (mpv) into VBB, error device QM with     VBB = (VBE(QM) + I_PTAT R_E)
                     R_E = 10 kΩ, divider R2 / R1 = 65 / 50 kΩ, hv PMOS shunt    (1 + R2 / R1), 2.19 V at typ
                     mps driven from QM's collector, 1 pF there
-trim DAC            see below                                                   I_DAC over a span of about 8.5 to 1
+trim DAC            see below                                                   I_DAC over a span of 7 to 8
 mirror into node A  hv PMOS pna and pna2, two rows of 25 units of 36/0.5 µm,    I_REF = 4 × I_DAC
                     10 input and 40 output units, then the 1 kΩ
 loop                QB1, QB2, QB3, RB, the 200 fF cap_cmim at node A            drives Q1
@@ -84,6 +84,11 @@ moved by 0.39 % (one sigma) at fast, 3.63 V in a study with mismatch in the HBTs
 
 Every npn13G2 whose collector would otherwise sit near VCC has an hv NMOS cascode: mnc on QB with
 its gate on VCAS, and mnd on the DAC's output devices with its gate on VBB.
+
+The VBB run loads VBB with the core pair, CBB and its 3 pH return at the trimmed code. VBB sits at
+2.13 to 2.22 V over the corners. Its impedance is at most 4.8 Ω at 1 kHz and peaks at 1.22 kΩ
+(slow, 2.97 V). A 100 µA step into VBB moves it by at most 0.47 mV 390 ns later, with an
+overshoot of at most 97 mV.
 
 Trim DAC
 --------
@@ -131,20 +136,23 @@ Span
 ~~~~
 
 The DAC must bring every corner and every die to 17 mA. The span run gives the corners' need at
-the centre code as factors on I_REF from 0.552 (fast, 3.63 V) to 1.658 (slow, 2.97 V), with the
-loop's exponent between 0.625 and 0.640 at the target. The loop's mismatch moves I_C at a fixed
-code by 8.3 % (one sigma of ln I_C, 120 samples at slow, 2.97 V on the schematic), mostly by Q1's
-own area error. A die three sigma weak at slow, 2.97 V therefore needs 17 × 1.01 / 0.78 ≈ 22 mA of
-nominal-die I_C from the top code, and one three sigma strong at fast, 3.63 V needs
-17 / 1.28 ≈ 13.3 mA from the bottom code. The DAC spans about 8.5 to 1 in I_REF. At 27 °C the
-extracted cell gives (sign-off run):
+the centre code as factors on I_REF from 0.549 (fast, 3.63 V) to 1.649 (slow, 2.97 V), with the
+loop's exponent between 0.625 and 0.640 at the target. Mismatch moves I_C at a fixed code by
+8.6 % (one sigma of ln I_C at code 64 in 120 samples at slow, 2.97 V, the span bench on the
+schematic with ``--samples 120``). A die three sigma weak at slow, 2.97 V therefore needs
+17 / 0.77 ≈ 22 mA of nominal-die I_C from the top code, and one three sigma strong at fast,
+3.63 V needs 17 / 1.30 ≈ 13.1 mA from the bottom code. At 27 °C the extracted cell gives (sign-off
+run):
 
 ============  ==========  ==========  ==========
 corner        code 0      code 64     code 127
 ============  ==========  ==========  ==========
-fast, 3.63 V  12.90 mA      24.37 mA     44.35 mA
-slow, 2.97 V  6.10 mA      12.23 mA     22.57 mA
+fast, 3.63 V  12.90 mA    24.37 mA    44.35 mA
+slow, 2.97 V  6.10 mA     12.23 mA    22.57 mA
 ============  ==========  ==========  ==========
+
+From code 0 to code 127 I_C rises 3.4 times at fast, 3.63 V and 3.7 times at slow, 2.97 V, which
+the loop's exponent turns into a span of about 7 to 8 in I_REF.
 
 Trim and hold
 -------------
