@@ -28,8 +28,8 @@ describes:
   hold, startup and trim benches at five corners and three supplies, the hold bench in 30
   fixed-seed mismatch samples at slow, 2.97 V and at fast, 3.63 V, the trim and mirror benches in
   30 samples at typ, and the two faults.
-- *the schematic runs*, ``signoff sim signoff/bias.toml BENCH --schematic`` with the hold, trim and
-  ceiling benches.
+- *the schematic runs*, ``signoff sim signoff/bias.toml BENCH --schematic`` with the hold bench at
+  3.3 V and the ceiling bench.
 - *the span run*, ``signoff sim signoff/bias.toml span --schematic --at vdd=2.97,3.3,3.63``, and
   *the VBB run*, the same with the vbb bench at 2.97 and 3.63 V.
 
@@ -161,8 +161,10 @@ The trim search (benches/bias/trim_search.inc, included by every bench) sweeps a
 27 °C in one DC sweep, so that each point starts from its neighbour's solution. It prints Q1's
 current at every code and keeps the code nearest the target. The bench then runs at the corner's
 own temperature with that code. The hold bench sweeps the temperature from −40 to 125 °C in 5 °C
-steps and takes 27 °C from the search's own point. ic_hold is the largest error from the target
-over that range, the drift of the trimmed cell plus the trimming error of at most half a step.
+steps, so that each point starts from its neighbour's solution, and takes 27 °C from the search's
+own point. ic_hold is the largest error from the target at −40, −15, 27, 85 and 125 °C, the
+temperatures of the specification's row. It is the drift of the trimmed cell plus the trimming
+error of at most half a step.
 
 The trimmed code and ic_hold on the extracted cell (sign-off run):
 
@@ -219,9 +221,9 @@ Reference path and its ceiling
 ------------------------------
 
 At the top code the reference path runs out of supply before the DAC runs out of codes. At slow,
-2.97 V and 27 °C node A sits near 1.78 V for the 0.95 mA of I_REF that 22.5 mA of I_C needs. The
-1 kΩ (1.09 kΩ at the slow resistor corner) takes the mirror's drains to about 2.81 V, which leaves
-the mirror's output units 0.16 V. We widened the path as far as it pays:
+2.97 V and 27 °C node A sits at 1.78 V for the 0.94 mA of I_REF that 22.5 mA of I_C needs. The
+1 kΩ (1.09 kΩ at the slow resistor corner) takes the mirror's drains to 2.81 V, which leaves the
+mirror's output units 0.16 V (ceiling run, below). We widened the path as far as it pays:
 
 - the mirror into node A has two rows, 40 output units of 36/0.5 µm in all;
 - the VBB regulator's source has 14 units of I_PTAT instead of 12, because with 12 VBB sagged by
@@ -236,9 +238,9 @@ Row trim_ceiling asks for at least 22.5 mA at the top code at slow, 2.97 V and 2
 sign-off run gives 22.57 mA, and the search table of the ceiling run on the schematic gives
 22.76 mA.
 
-The ceiling bench (``signoff sim signoff/bias.toml ceiling --schematic --corner slow --at
-vdd=2.97``) searches for 22.5 mA at 27 °C and then reads one output unit of the mirror into
-node A from −40 to 125 °C. It picks code 123 and gives:
+The ceiling run (``signoff sim signoff/bias.toml ceiling --schematic --corner slow --at
+vdd=2.97``) searches for 22.5 mA at 27 °C, reads node A and the mirror's drains, and then reads one
+output unit of the mirror into node A from −40 to 125 °C. It picks code 123 and gives:
 
 =========================  ==========  ==========  ==========
 figure                     −40 °C      27 °C       125 °C
@@ -254,7 +256,7 @@ needs code 103 and holds, but a die that needs code 123, about three sigma weak,
 125 °C on top of its own drift. The requirement that the mirror stay saturated at every
 temperature is unmet and stands in signoff/pending with this figure. The three changes above
 (the second row, the larger VBB source, the wider supply and output wiring) each raised the
-ceiling, and none of them moves node A or the 1 kΩ's drop, which use 2.82 of the 2.97 V.
+ceiling, and none of them moves node A or the 1 kΩ's drop, which use 2.81 of the 2.97 V.
 
 Overhead, stress and start-up
 -----------------------------

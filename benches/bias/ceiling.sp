@@ -24,7 +24,7 @@ vcore vcore 0 {vdd}
 * One output unit of the upper row stands for all 40: the schematic has no wire resistance, so
 * every output unit sees the same drain voltage. Instance names hold on the schematic only, so
 * the bench runs with --schematic.
-save i(vic) @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vds] @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vdss]
+save i(vic) v(xdut.no) v(xdut.xloop.na) @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vds] @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vdss]
 dc temp -40 125 1
 let headroom = 1e3 * (@n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vds] - @n.xdut.xref.xpna.xm1.nsg13_hv_pmos[vdss])
 let ic = 1e3 * i(vic)
@@ -36,5 +36,11 @@ meas dc ic_ma__t_27 find ic at=27
 meas dc ic_ma__t_125 find ic at=125
 let drop = 100 * (1 - ic_ma__t_125 / ic_ma__t_27)
 echo "ic_drop_hot_pct = $&drop"
+
+* the budget at 27 C: node A, the mirror's drains on NO, and the drop across the 1 kOhm
+meas dc node_a_v__t_27 find v(xdut.xloop.na) at=27
+meas dc no_v__t_27 find v(xdut.no) at=27
+let drop_1k = no_v__t_27 - node_a_v__t_27
+echo "drop_1k_v__t_27 = $&drop_1k"
 .endc
 .end
