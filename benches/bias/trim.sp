@@ -8,11 +8,8 @@ JURO bias trim: Q1's collector current at every code of the trim DAC, at 27 C
 .include ../../build/spice/juro_bias.spice
 .include trim_search.inc
 * 1 TOhm from every node to ground, so that the extracted cell's sweeps converge without falling
-* back to a transient operating point at each step. It draws a few pA. A junction gmin of 1e-15 S
-* (1e-12 by default): with the default, the search's sweep stopped at code 101 in one mismatch
-* sample of the fault trim_bits_reversed, whose current jumps by up to half a range from one code
-* to the next, and the same run sweeps through with 1e-15.
-.option rshunt=1e12 gmin=1e-15
+* back to a transient operating point at each step. It draws a few pA.
+.option rshunt=1e12
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
