@@ -1,10 +1,11 @@
 PYTHON ?= python3
 DESCRIPTIONS := $(wildcard placements/*.toml)
+CELLS := $(basename $(notdir $(DESCRIPTIONS)))
 RING_CELLS := $(basename $(notdir $(shell grep -l '^\[ring\]' $(DESCRIPTIONS))))
 CONFIGS := signoff/primitives.toml signoff/bias.toml
 PACKAGES := juro klayout numpy scikit-rf pytest
 
-.PHONY: all setup build check-rings test signoff clean
+.PHONY: all setup build check-rings check-latchup test signoff clean
 
 all: build
 
@@ -19,12 +20,16 @@ build: setup
 check-rings: build
 	$(PYTHON) -m juro.checks.ring $(RING_CELLS:%=build/gds/%.gds)
 
+check-latchup: build
+	$(PYTHON) -m juro.checks.latchup $(CELLS:%=build/gds/%.gds)
+
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: setup
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-rings
+	$(MAKE) check-latchup
 	$(MAKE) signoff
 
 clean:

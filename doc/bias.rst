@@ -317,6 +317,9 @@ sub-cells' rings are strapped on 2 µm Metal1 across both channels.
   2 µm wire, so the switches' ground drop lifts QDI's emitter as much as the legs' and cancels.
 - The legs stand in one row at 0.85 µm spacing on a 2 µm DEO trunk, and each leg's switches sit
   at its grounded end.
+- Two ptap strips tie the substrate where the rings lie more than 20 µm from N+ Activ (LU.b). One
+  runs under mnd in the DAC, between its thick oxide and the heads of ra and rb, and one stands
+  upright between rct and mct in the reference. Each is wired to its ring on Metal1.
 
 =====================  ==========================  ==========  ========
 port                   side                        metal       width

@@ -124,6 +124,10 @@ Every generator draws the kit's SG13_dev PCells and adds its own straps:
   because each salicide block reaches 0.2 µm past its body and Sal.b wants 0.42 µm between blocks.
 - cap_cmim units sit 1.2 µm apart, so that their Metal5 bottom plates touch. One TopMetal1 plate
   covers every top plate, and a Metal5 tab below the array carries the MINUS pin.
+- A tap is a straight ptap strip (Activ, pSD, Cont and Metal1) with one row of contacts. It
+  ties the substrate inside a cell where the ring lies more than 20 µm from some N+ Activ. Its
+  Metal1 is the pin SUB, which the description wires to the ring's net. The compiler refuses a tap
+  on another net and a tap over a device.
 
 Ring check
 ----------
@@ -148,11 +152,32 @@ leaves room for a ring drawn by other means. The distance is taken in a straight
 equals the distance along the ring on every straight side. tests/test_ring.py holds a gap of
 2.01 µm (fails), 1.99 µm (passes) and a side with its contacts cut (fails).
 
+Latch-up check
+--------------
+
+``make check-latchup`` reads the GDS of every cell and holds the kit's latch-up rules to every
+point of the Activ:
+
+- LU.b: each point of N+ Activ outside NWell lies within 20 µm of a substrate tie (P+ Activ
+  outside NWell);
+- LU.a: each point of P+ Activ in NWell lies within 20 µm of an NWell tie (N+ Activ in NWell).
+
+The kit's deck, which signoff runs, passes a whole Activ shape as soon as any part of it lies
+within reach of a tie, so a long device with one end near the ring passes the deck even where its
+far end is out of reach. The cascode mnd of juro_bias_dac and the follower mct of juro_bias_ref
+are such devices, and each has a tap beside it. The reach is a true distance, taken to a
+polygon of 256 sides inscribed in the 20 µm circle, so it errs by at most 2 nm towards failing.
+tests/test_latchup.py holds a device whose far side lies 19.95 µm from the tie (passes) and
+20.05 µm (fails), straight, on the diagonal and at 22.5°, where a square or an octagon of 20 µm
+would still reach, a long strip tied at one end only, and a tie inside an NWell, which does not
+tie the substrate.
+
 Limits of the library
 ---------------------
 
 - The mirror array places one row. Two-row patterns such as ABAB BABA pass the centroid check but
   are refused by the generator.
 - The diode connection of a mirror is left to the cell that uses it.
-- The ring check (``make check-rings``) runs on every description with a ring. juro_bias has no
-  ring until it is laid out.
+- The ring check (``make check-rings``) runs on every description with a ring, and juro_bias,
+  which straps the rings of its sub-cells, has none of its own. The latch-up check runs on every
+  cell, juro_bias included.

@@ -199,17 +199,19 @@ def _refuse_overlaps(description: desc.Description, placements: list[Placement])
 
 def _device_boxes(cell: Cell, trans: db.DCplxTrans) -> list[db.DBox]:
     boxes = [device_outline(device).transformed(trans) for device in cell.devices]
+    boxes += [shape.box.transformed(trans) for shape in cell.shapes if shape.layer == "Activ"]
     for placement in cell.placements:
         boxes += _device_boxes(placement.cell, trans * placement.trans)
     return boxes
 
 
 def _substrate_nets(top: Cell) -> set[str]:
+    """Nets reached through the substrate: ports on no metal, and SUB, which a tap has on metal too."""
     nets = set()
     for placement in top.placements:
         reached = {pin.net for pin in placement.cell.pins}
         for port in placement.cell.ports:
-            if port not in reached:
+            if port not in reached or port == "SUB":
                 nets.add(placement.nets[port])
     return nets
 

@@ -135,3 +135,23 @@ def test_strap_narrower_than_the_default_or_off_grid_fails(strap):
     with pytest.raises(ParameterError) as error:
         mirror_array(unit="sg13_hv_pmos", pattern="ABBA", ratio="1:1", w=4.0, l=0.5, strap=strap)
     assert error.value.key == "strap"
+
+
+@pytest.mark.parametrize("length, width", [(1.0, 0.3), (5.0, 0.3), (22.6, 0.305), (19.94, 0.6)])
+def test_tap_strip_holds_its_contacts_inside_and_its_pin_on_metal1(length, width):
+    from juro.primitives.tap import tap
+
+    cell = tap(length=length, width=width)
+    layer = {name: [shape.box for shape in cell.shapes if shape.layer == name] for name in ("Activ", "pSD", "Cont", "Metal1")}
+    activ, psd = layer["Activ"][0], layer["pSD"][0]
+    assert (activ.width(), activ.height()) == pytest.approx((length, width))
+    assert psd == activ.enlarged(0.03, 0.03)
+    assert layer["Metal1"] == [activ]
+    contacts = sorted(layer["Cont"], key=lambda box: box.left)
+    assert len(contacts) == int((length - 0.14 - 0.16) / 0.34 + 1e-9) + 1
+    for box in contacts:
+        margins = (box.left - activ.left, box.bottom - activ.bottom, activ.right - box.right, activ.top - box.top)
+        assert min(margins) >= 0.07 - 1e-9
+    assert min(b.left - a.right for a, b in zip(contacts, contacts[1:])) >= 0.18 - 1e-9
+    assert [(pin.net, pin.layer, pin.box) for pin in cell.pins] == [("SUB", "Metal1", activ)]
+    assert cell.devices == []

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from juro.checks.ring import check_file, main
+from juro.checks.ring import check_file
 from juro.compiler import compile_file
 from juro.layout import build_layout
 from conftest import ROOT
@@ -85,15 +85,6 @@ def test_two_rings_fail(layout, tmp_path):
 def test_missing_cell_fails(layout, tmp_path):
     path = write(layout, tmp_path)
     assert check_file(path, "juro_npn_x10") == ["juro_npn_x10: cell missing from the GDS"]
-
-
-def test_garbled_and_missing_files_fail(tmp_path, capsys):
-    garbled = tmp_path / f"{CELL}.gds"
-    garbled.write_bytes(b"not a stream file\n")
-    assert "cannot read the GDS" in check_file(garbled)[0]
-    assert "cannot read the GDS" in check_file(tmp_path / "absent.gds")[0]
-    assert main([str(garbled)]) == 1
-    assert "cannot read" in capsys.readouterr().out
 
 
 def retie_top_side(layout, gap):

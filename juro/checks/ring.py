@@ -1,9 +1,9 @@
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from juro.checks import gds
 from juro.kit import LAYERS
 
 CONTACT_REACH_UM = 1.0  # every point of the ring's ptap lies this near a contact on it
@@ -70,29 +70,12 @@ def check_cell(layout: db.Layout, cell_name: str) -> list[str]:
 
 
 def check_file(path: Path, cell_name: str | None = None) -> list[str]:
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return [f"{path}: cannot read the GDS ({str(error).splitlines()[0]})"]
-    return check_cell(layout, cell_name or path.stem)
+    return gds.check_file(path, check_cell, cell_name)
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="juro.checks.ring", description="ring continuity of array cells")
-    parser.add_argument("gds", nargs="+", type=Path, help="one GDS per cell, named after the cell")
-    args = parser.parse_args(argv)
-
-    failed = False
-    for path in args.gds:
-        problems = check_file(path)
-        for problem in problems:
-            print(problem)
-        if problems:
-            failed = True
-        else:
-            print(f"{path.stem}: ring closed around every device")
-    return 1 if failed else 0
+    passed = "{cell}: ring closed around every device"
+    return gds.main(argv, "juro.checks.ring", "ring continuity of array cells", check_cell, passed)
 
 
 if __name__ == "__main__":

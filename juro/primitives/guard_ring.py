@@ -4,7 +4,7 @@ from juro.cell import Cell, ParameterError, Pin
 from juro.kit import CONT_IN_ACTIV, CONT_SIZE, CONT_SPACE, GRID, PSD_OVER_ACTIV, snap
 
 PINS = ("SUB",)
-MIN_WIDTH = CONT_SIZE + 2 * CONT_IN_ACTIV
+MIN_WIDTH = round(CONT_SIZE + 2 * CONT_IN_ACTIV, 3)
 
 
 def guard_ring(inner: db.DBox, width: float = 0.6) -> Cell:

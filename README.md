@@ -9,7 +9,7 @@ common-base npn13G2 pair with its base bypass, input network and a trimmed three
 ## Set-up
 
     make         # builds every cell into build/spice, build/gds and build/lef
-    make test    # unit tests, the ring check and sign-off of every configuration
+    make test    # unit tests, the ring and latch-up checks, and sign-off of every configuration
 
 Both commands install the package with its test extras (`pip install -e ".[test]"`) into the
 Python that runs them (`PYTHON`, default `python3`) when any of juro, klayout, numpy, scikit-rf or
@@ -127,6 +127,7 @@ file, the key and the reason, and deletes any earlier views of that cell, for:
 | `rppd_array` | `w`, `l`, `series`, `parallel`, `taps`, `spacing` | P, N and T1 ... on Metal1, dummies DL and DR on Metal1 |
 | `cmim_array` | `w`, `l`, `rows`, `columns` | PLUS on TopMetal1, MINUS on Metal5 |
 | `mos_array` | `unit` (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), `w`, `l`, `devices`, `pitch` | D and S on Metal3, G on Metal1, NW on Metal1 |
+| `tap` | `length`, `width` | SUB on Metal1 |
 | ring | `width`, `clearance` | the ring's net on Metal1 |
 
 Sizes are in um. Every primitive with devices also has the pin SUB, which is reached through the
@@ -138,7 +139,9 @@ mirror's Metal3 straps are 0.4 µm wide with 0.4 µm between them, and `strap` w
 that carries a large current. The spacing stays 0.4 µm, and the straps then reach further from the
 row. The mirror array places one row, so two-row patterns such as ABAB BABA are refused for now.
 The diode connection of a mirror is left to the cell that uses it. rppd dummies are routed to the ring with
-`to = "ring"`.
+`to = "ring"`. A `tap` is a straight ptap strip along x (turn it with `orientation` for an upright one) that
+ties the substrate inside a cell where the ring is too far away. Its pin SUB is on Metal1 and
+must sit on the ring's net, and it is wired like any other pin.
 
 The compiler states a value for each array: the emitter count, the mirror ratio, the resistance
 from the process specification's sheet resistance (260 ohm/sq), line width delta (6 nm) and
@@ -147,7 +150,10 @@ perimeter (40 aF/um) figures. The values bench measures every array cell against
 
 `make check-rings` confirms that every cell with a ring has one closed ptap loop around all of
 its devices, with a contact within 1 µm of every point of the loop (doc/primitives.rst gives the
-reason).
+reason). `make check-latchup` confirms that in every cell each point of N+ Activ outside
+NWell lies within 20 µm of a substrate tie (LU.b), and each point of P+ Activ in NWell within
+20 µm of an NWell tie (LU.a). The kit's deck passes a whole Activ shape once any part of it is
+near a tie, so it does not see the far end of a long device.
 
 ## Cells and benches
 
