@@ -115,7 +115,7 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
         check_wiring(wiring)
     except RouteError as error:
         raise fail(error.key, error.reason) from None
-    _refuse_floating_dummies(description)
+    _refuse_unwired(description)
 
     # PORTS, labelled where they are brought to the edge, else on their lowest and largest pin
     for placement in top.placements:
@@ -136,12 +136,17 @@ def compile_description(description: desc.Description, stack: tuple = ()) -> Cel
     return top
 
 
-def _refuse_floating_dummies(description: desc.Description) -> None:
-    """An rppd array's dummy segments must be wired: LVS drops shorted dummies, so a floating one goes unseen."""
+def _refuse_unwired(description: desc.Description) -> None:
+    """An rppd array's dummy segments must be wired: LVS drops shorted dummies, so a floating one goes unseen.
+
+    A tap must be wired too, because its metal holds the substrate at ground only through a wire.
+    """
     wired = {end for route in description.routes for end in (route.start, route.end)}
     wired |= {name for trunk in description.trunks for name, _ in trunk.pins}
     wired |= {entry.start for entry in description.pins}
     for instance in description.instances:
+        if instance.primitive == "tap" and f"{instance.name}.SUB" not in wired:
+            raise description.error(f"{instance.key}.pins.SUB", "the tap is wired to nothing")
         if instance.primitive != "rppd_array":
             continue
         for pin in ("DL", "DR"):

@@ -33,10 +33,8 @@ def check_cell(layout: db.Layout, cell_name: str) -> list[str]:
     p_plus = activ & psd
 
     reach = REACH_UM / layout.dbu
-    disc = db.Polygon([
-        db.Point(round(reach * math.cos(2 * math.pi * k / DISC_SIDES)), round(reach * math.sin(2 * math.pi * k / DISC_SIDES)))
-        for k in range(DISC_SIDES)
-    ])
+    angles = [2 * math.pi * k / DISC_SIDES for k in range(DISC_SIDES)]
+    disc = db.Polygon([db.Point(round(reach * math.cos(a)), round(reach * math.sin(a))) for a in angles])
 
     problems = []
     rules = (

@@ -115,6 +115,8 @@ file, the key and the reason, and deletes any earlier views of that cell, for:
   choose one;
 - an rppd array whose dummy segment (DL or DR) no route, trunk or edge pin reaches, because LVS
   drops shorted dummies and would not see it float;
+- a tap that no route, trunk or edge pin reaches, a tap on another net than the ring's, and a tap
+  over a device;
 - a trunk with fewer than two pins, a pin on another net or a drop outside its pin, an edge pin
   from another net's pin, and any wire that shorts or comes too near another net.
 
