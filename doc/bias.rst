@@ -339,10 +339,7 @@ signoff/bias.toml judges the Magic extraction of juro_bias with wire resistance 
 "rc"``). At a fixed code the extraction gives 0.5 to 0.9 % less I_C than the schematic, and the
 search makes up for it with at most one code more. The dc, hold, trim and mirror benches add
 1 TΩ from every node to ground (a few pA), because some of the extraction's operating points did
-not converge without it. The trim bench runs the KLU solver, because with the default solver its
-sweep stopped on the fault trim_bits_reversed, where one step of the code switches half the
-fine range. Over the trim runs of the sign-off run, KLU gives every printed figure within 1e-4 of
-the default solver's. At 3.3 V (schematic runs and sign-off run):
+not converge without it. At 3.3 V (schematic runs and sign-off run):
 
 ==================  =================  ====================
 corner              code, sch / ext    ic_hold, sch / ext

@@ -10,11 +10,6 @@ JURO bias trim: Q1's collector current at every code of the trim DAC, at 27 C
 * 1 TOhm from every node to ground, so that the extracted cell's sweeps converge without falling
 * back to a transient operating point at each step. It draws a few pA.
 .option rshunt=1e12
-* The KLU solver, because with the default one the search's sweep stopped on the reversed-bit
-* fault, where one code step switches half the fine range. On one extraction of juro_bias it ran
-* every sample of that fault through, and at every corner, supply and sample of the specification
-* it gave every printed figure within 1e-4 of the default solver's.
-.option klu
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
