@@ -158,7 +158,10 @@ Trim and hold
 -------------
 
 The trim search (benches/bias/trim_search.inc, included by every bench) sweeps all 128 codes at
-27 °C in one DC sweep, so that each point starts from its neighbour's solution. It prints Q1's
+27 °C in one DC sweep, so that each point starts from its neighbour's solution. The sweep takes a
+point halfway between each two codes, where every bit that changes stands at half its swing,
+because one step of the code can switch half the DAC at once (TRIM[5], or the range bit), and on
+the extracted cell such steps stopped the sweep with both of ngspice's solvers. It prints Q1's
 current at every code and keeps the code nearest the target. The bench then runs at the corner's
 own temperature with that code. The hold bench sweeps the temperature from −40 to 125 °C in 5 °C
 steps, so that each point starts from its neighbour's solution, and takes 27 °C from the search's

@@ -28,7 +28,7 @@ vcore vcore 0 {vdd}
 * minus.
 setplot dc1
 let search_ma = 1e3 * i(vic)
-let value = search_ma[$code]
+let value = search_ma[$per_code * $code]
 set ic27 = "$&value"
 echo "ic_ma__t_27 = $ic27"
 

@@ -7,13 +7,19 @@
 .csparam target=17m
 .param code=0
 vcode code 0 {code}
-btrim0 trim0 0 v = 1.2 * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
-btrim1 trim1 0 v = 1.2 * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
-btrim2 trim2 0 v = 1.2 * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
-btrim3 trim3 0 v = 1.2 * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
-btrim4 trim4 0 v = 1.2 * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
-btrim5 trim5 0 v = 1.2 * (floor(floor(v(code) + 0.5) / 32) - 2 * floor(floor(v(code) + 0.5) / 64))
-btrim6 trim6 0 v = 1.2 * (floor(floor(v(code) + 0.5) / 64) - 2 * floor(floor(v(code) + 0.5) / 128))
+* Between two codes each bit ramps from its value at the lower code to its value at the upper one,
+* and the sweep takes a point halfway. A step of one code may switch half the DAC at once, and on
+* the extracted cell such steps stopped the sweep with either solver. At whole codes the bits are
+* exact.
+.func bit(n, weight) {floor(n / weight) - 2 * floor(n / (2 * weight))}
+.func ramp(x, weight) {bit(floor(x), weight) + (x - floor(x)) * (bit(floor(x) + 1, weight) - bit(floor(x), weight))}
+btrim0 trim0 0 v = 1.2 * ramp(v(code), 1)
+btrim1 trim1 0 v = 1.2 * ramp(v(code), 2)
+btrim2 trim2 0 v = 1.2 * ramp(v(code), 4)
+btrim3 trim3 0 v = 1.2 * ramp(v(code), 8)
+btrim4 trim4 0 v = 1.2 * ramp(v(code), 16)
+btrim5 trim5 0 v = 1.2 * ramp(v(code), 32)
+btrim6 trim6 0 v = 1.2 * ramp(v(code), 64)
 
 .control
 let target_ma = 1e3 * target
@@ -21,12 +27,15 @@ echo "target_ma = $&target_ma"
 option temp=27
 
 * every code in one sweep, so that each point starts from its neighbour's solution (operating
-* points taken one by one failed to converge on the extracted cell)
-dc vcode 0 127 1
+* points taken one by one failed to converge on the extracted cell); whole code k is point
+* per_code * k
+set per_code = 2
+let code_step = 1 / $per_code
+dc vcode 0 127 $&code_step
 let search_ma = 1e3 * i(vic)
 let step = 0
 repeat 128
-  let value = search_ma[step]
+  let value = search_ma[$per_code * step]
   echo "ic_ma__code_$&step = $&value"
   let step = step + 1
 end
@@ -36,7 +45,7 @@ let miss = abs(i(vic) - target)
 let best = 0
 let step = 1
 repeat 127
-  if miss[step] < miss[best]
+  if miss[$per_code * step] < miss[$per_code * best]
     let best = step
   end
   let step = step + 1
