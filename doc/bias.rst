@@ -158,12 +158,12 @@ Trim and hold
 -------------
 
 The trim search (benches/bias/trim_search.inc, included by every bench) sweeps all 128 codes at
-27 °C in one DC sweep, so that each point starts from its neighbour's solution. The sweep takes a
-point halfway between each two codes, where every bit that changes stands at half its swing,
-because one step of the code can switch half the DAC at once (TRIM[5], or the range bit), and on
-the extracted cell such steps stopped the sweep with both of ngspice's solvers. It prints Q1's
+27 °C in one DC sweep, so that each point starts from its neighbour's solution. Between each two
+codes the bits that change ramp over three more points of the sweep, because one step of the code
+can switch half the DAC at once (TRIM[5], or the range bit), and on the extracted cell such steps
+stopped the sweep with both of ngspice's solvers. It prints Q1's
 current at every code and keeps the code nearest the target. The bench then runs at the corner's
-own temperature with that code. The hold bench sweeps the temperature from −40 to 125 °C in 5 °C
+own temperature with that code. The hold bench sweeps the temperature from −40 to 125 °C in 2.5 °C
 steps, so that each point starts from its neighbour's solution, and takes 27 °C from the search's
 own point. ic_hold is the largest error from the target at −40, −15, 27, 85 and 125 °C, the
 temperatures of the specification's row. It is the drift of the trimmed cell plus the trimming

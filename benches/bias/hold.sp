@@ -21,9 +21,10 @@ vcore vcore 0 {vdd}
 .include core_pair.inc
 
 .control
-* The trimmed code stays put while the temperature sweeps from -40 to 125 C in 5 C steps, so that
+* The trimmed code stays put while the temperature sweeps from -40 to 125 C in 2.5 C steps, so that
 * each point starts from its neighbour's solution: on the extracted cell, single operating points
-* at 125 C failed to converge in the trim bench. The sweep holds -40, -15, 85 and 125 C. 27 C is
+* at 125 C failed to converge in the trim bench, and one extraction stopped a sweep in 5 C steps
+* at 45 C. The sweep holds -40, -15, 85 and 125 C. 27 C is
 * the trim search's own point at the trimmed code, in the search's plot dc1. T names carry m for
 * minus.
 setplot dc1
@@ -32,15 +33,16 @@ let value = search_ma[$per_code * $code]
 set ic27 = "$&value"
 echo "ic_ma__t_27 = $ic27"
 
-dc temp -40 125 5
+set t_step = 2.5
+dc temp -40 125 $t_step
 let ic = 1e3 * i(vic)
 let value = ic[0]
 echo "ic_ma__t_m40 = $&value"
-let value = ic[5]
+let value = ic[(-15 + 40) / $t_step]
 echo "ic_ma__t_m15 = $&value"
-let value = ic[25]
+let value = ic[(85 + 40) / $t_step]
 echo "ic_ma__t_85 = $&value"
-let value = ic[33]
+let value = ic[(125 + 40) / $t_step]
 echo "ic_ma__t_125 = $&value"
 let peak = vecmax(ic)
 if $ic27 > peak

@@ -8,9 +8,9 @@
 .param code=0
 vcode code 0 {code}
 * Between two codes each bit ramps from its value at the lower code to its value at the upper one,
-* and the sweep takes a point halfway. A step of one code may switch half the DAC at once, and on
-* the extracted cell such steps stopped the sweep with either solver. At whole codes the bits are
-* exact.
+* and the sweep takes three points on the way. A step of one code may switch half the DAC at once,
+* and on the extracted cell such steps stopped the sweep with either solver, as did one extraction
+* with a single point halfway. At whole codes the bits are exact.
 .func bit(n, weight) {floor(n / weight) - 2 * floor(n / (2 * weight))}
 .func ramp(x, weight) {bit(floor(x), weight) + (x - floor(x)) * (bit(floor(x) + 1, weight) - bit(floor(x), weight))}
 btrim0 trim0 0 v = 1.2 * ramp(v(code), 1)
@@ -29,7 +29,7 @@ option temp=27
 * every code in one sweep, so that each point starts from its neighbour's solution (operating
 * points taken one by one failed to converge on the extracted cell); whole code k is point
 * per_code * k
-set per_code = 2
+set per_code = 4
 let code_step = 1 / $per_code
 dc vcode 0 127 $&code_step
 let search_ma = 1e3 * i(vic)
