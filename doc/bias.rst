@@ -379,9 +379,9 @@ Not done yet
 - The extraction's wire resistance still costs about 1 % of I_C at a fixed code.
 - The span, vbb and ceiling benches run on the schematic only.
 - Every bench starts from a cold operating point after the search's reset, at the trimmed code
-  and the corner's temperature (and the trim bench at code 127). On one of the last three
-  extractions, that operating point did not converge in the dc bench at hbt_slow_res_fast, 3.3 V,
-  while every sweep ran through. The benches have no continuation path to that point yet, and
-  ngspice's last fallback, a transient operating point, can settle in the cell's zero-current
-  state (with ramped supplies it did, at code 112 of a fast-corner sample), so it must not be
-  leaned on.
+  and the corner's temperature (the trim bench at code 127). On one extraction that operating
+  point did not converge in the dc bench at hbt_slow_res_fast, 3.3 V, while every sweep of the
+  same run went through. The benches have no continuation path to that point yet. ngspice's last
+  fallback, a transient operating point, cannot stand in for one, because it can settle in the
+  cell's zero-current state: with the supplies ramped it did so at code 112 of a fast-corner
+  sample.
