@@ -21,8 +21,7 @@ Every bench of the bias configuration drives the stacked core pair as the unit c
 Q2 are kit npn13G2 devices with ten emitters, Q2's base is fed from VBB through RBB = 200 Ω, and
 its collector from the supply under test through the bench's bias tee.
 
-We take the figures below from these runs, on commit 4cdd7cd, whose circuit and benches this note
-describes:
+We take the figures below from these runs, on commit 4cdd7cd:
 
 - *the sign-off run*, ``signoff run signoff/bias.toml``, on the extracted cell. It runs the dc,
   hold, startup and trim benches at five corners and three supplies, the hold bench in 30
@@ -32,6 +31,12 @@ describes:
   3.3 V and the ceiling bench.
 - *the span run*, ``signoff sim signoff/bias.toml span --schematic --at vdd=2.97,3.3,3.63``, and
   *the VBB run*, the same with the vbb bench at 2.97 and 3.63 V.
+
+The substrate ties of the Layout section and the finer steps of the trim search and of the
+temperature sweeps came after 4cdd7cd. In the clean-clone CI run of commit 570532f, every row's
+worst figure agreed with the one below to the digits printed, apart from trim_range_up (74.6 %)
+and startup (0.00098 %), and the dc bench's four rows, whose run at hbt_slow_res_fast, 3.3 V gave
+no value (Not done yet). The tables per corner were not compared again.
 
 Core current
 ------------
