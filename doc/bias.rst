@@ -383,10 +383,12 @@ Not done yet
   (Reference path and its ceiling).
 - The extraction's wire resistance still costs about 1 % of I_C at a fixed code.
 - The span, vbb and ceiling benches run on the schematic only.
-- Every bench starts from a cold operating point after the search's reset, at the trimmed code
-  and the corner's temperature (the trim bench at code 127). On one extraction that operating
-  point did not converge in the dc bench at hbt_slow_res_fast, 3.3 V, while every sweep of the
-  same run went through. The benches have no continuation path to that point yet. ngspice's last
-  fallback, a transient operating point, cannot stand in for one, because it can settle in the
-  cell's zero-current state: with the supplies ramped it did so at code 112 of a fast-corner
-  sample.
+- Every bench starts from cold operating points: the search's first code at 27 °C, and the
+  trimmed code (the trim bench's code 127) at the corner's temperature after the search's reset.
+  Without a first guess, one of 90 such operating points at code 0 (fast, 3.63 V, 30 samples on
+  each of three extractions) failed, and on one of those extractions so did the dc bench's at
+  hbt_slow_res_fast, 3.3 V. The search now sets a node set on VBB, DIN and NO, with which all 90
+  converged to the same currents and both failing benches ran through. That is evidence on the
+  extractions tried, not a proof for every extraction. ngspice's last fallback, a transient
+  operating point, cannot stand in, because it can settle in the cell's zero-current state: with
+  the supplies ramped it did so at code 112 of a fast-corner sample.

@@ -7,6 +7,11 @@
 .csparam target=17m
 .param code=0
 vcode code 0 {code}
+* A first guess for the cold operating points (the search's first code, and every analysis after
+* the reset): on the extracted cell the operating point at code 0, fast, 3.63 V, sample 29 of one
+* extraction failed without it. ngspice releases these nodes once it iterates, so the solution is
+* the same.
+.nodeset v(vbb)=2.2 v(xdut.din)=0.87 v(xdut.no)=1.76
 * Between two codes each bit ramps from its value at the lower code to its value at the upper one,
 * and the sweep takes three points on the way. A step of one code may switch half the DAC at once,
 * and on the extracted cell such steps stopped the sweep with either solver, as did one extraction
