@@ -33,10 +33,9 @@ We take the figures below from these runs, on commit 4cdd7cd:
   *the VBB run*, the same with the vbb bench at 2.97 and 3.63 V.
 
 The substrate ties of the Layout section and the finer steps of the trim search and of the
-temperature sweeps came after 4cdd7cd. In the clean-clone CI run of commit 570532f, every row's
+temperature sweeps came after 4cdd7cd. In the clean-clone CI run of commit 3ab6b79, every row's
 worst figure agreed with the one below to the digits printed, apart from trim_range_up (74.6 %)
-and startup (0.00098 %), and the dc bench's four rows, whose run at hbt_slow_res_fast, 3.3 V gave
-no value (Not done yet). The tables per corner were not compared again.
+and startup (0.00098 %). The tables per corner were not compared again.
 
 Core current
 ------------

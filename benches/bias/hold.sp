@@ -33,7 +33,6 @@ let value = search_ma[$per_code * $code]
 set ic27 = "$&value"
 echo "ic_ma__t_27 = $ic27"
 
-set t_step = 2.5
 dc temp -40 125 $t_step
 let ic = 1e3 * i(vic)
 let value = ic[0]

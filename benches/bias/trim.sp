@@ -23,10 +23,9 @@ vcore vcore 0 {vdd}
 .control
 * The top code at both ends of the temperature range, where ICMAX is nearest, comes first, while
 * the circuit is still at the corner's own temperature. It is read from one sweep of the
-* temperature in the hold bench's 2.5 C steps, because an operating point at 125 C taken straight
+* temperature in the search's steps of t_step, because an operating point at 125 C taken straight
 * after -40 C failed to converge in some mismatch samples.
 alter vcode dc = 127
-set t_step = 2.5
 dc temp -40 125 $t_step
 let top = 1e3 * i(vic)
 let cold = top[0]

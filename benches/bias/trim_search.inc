@@ -35,6 +35,8 @@ option temp=27
 * points taken one by one failed to converge on the extracted cell); whole code k is point
 * per_code * k
 set per_code = 4
+* the temperature step of every bench's temperature sweep after the search
+set t_step = 2.5
 let code_step = 1 / $per_code
 dc vcode 0 127 $&code_step
 let search_ma = 1e3 * i(vic)
